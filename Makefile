@@ -23,15 +23,21 @@ YOSYS_ENV := TMPDIR=/tmp
 
 .PHONY: all rtl netlist test convert clean
 
-all: rtl netlist
+all: rtl netlist layout
 
 # ------------------------------------------------------------------
 # Test and sign-off
 # ------------------------------------------------------------------
 
+# Both configurations run even when the first fails, so that CI prints
+# every verdict.
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/kosmash.toml
+	status=0; \
+	for config in signoff/kos_int1.toml signoff/kosmash.toml; do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------
 # Main job: the tone converted at the typical corner
@@ -95,4 +101,54 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(LAYOUT)
+
+# ------------------------------------------------------------------
+# Layout of the first integrator
+# ------------------------------------------------------------------
+# Magic runs the script in an empty folder, so that no stale .mag file
+# is read in place of a generated cell. Magic exits 0 after a Tcl error,
+# and the device generators print their own errors and go on, so the log
+# is checked for both.
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := build/layout
+LAYOUT_PNG := doc/kos_int1_layout.png
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT)/kos_int1.gds
+
+$(LAYOUT)/kos_int1.gds: layout/kos_int1.tcl
+	rm -rf $(LAYOUT)/magic
+	mkdir -p $(LAYOUT)/magic
+	cd $(LAYOUT)/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/kos_int1.tcl < /dev/null > magic.log 2>&1
+	! grep -nE "^Error|wrong # args|invalid command name|can't read \"|expected (integer|floating)" \
+	    $(LAYOUT)/magic/magic.log
+	test -s $(LAYOUT)/magic/kos_int1.gds
+	mv $(LAYOUT)/magic/kos_int1.gds $@
+
+layout-png: $(LAYOUT)/kos_int1.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$(LAYOUT_PNG)
+
+# ------------------------------------------------------------------
+# Crossings and transfer spread, outside CI
+# ------------------------------------------------------------------
+# Both rerun the schematic benches and rewrite their documents in doc/.
+# signoff sim takes every core unless told, so each run is given -j.
+
+CROSSINGS      := build/crossings
+SPREAD         := build/transfer_spread
+SPREAD_SAMPLES ?= 40
+
+.PHONY: crossings transfer-spread
+
+crossings:
+	$(PYTHON) -m kosmash.crossings run $(CROSSINGS) -j 2
+	$(PYTHON) -m kosmash.crossings write $(CROSSINGS) doc/crossings.rst
+
+transfer-spread:
+	$(PYTHON) -m kosmash.runs $(SPREAD) -- signoff sim tb/transfer_spread.toml transfer \
+	    --corner slow --samples $(SPREAD_SAMPLES) --seed 0 -j 2 --out $(SPREAD)
+	$(PYTHON) -m kosmash.transfer_spread $(SPREAD) doc/transfer_spread.rst

@@ -14,7 +14,7 @@ import numpy as np
 
 from kosmash.cancel import cancel
 from kosmash.top_post import VECTORS, per_edge
-from kosmash.track import DELAY, band_limit
+from kosmash.track import DELAY, TAPS, band_limit
 from kosmash.waveform import read_wrdata
 
 
@@ -40,7 +40,10 @@ def main(argv=None):
 
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=110)
     axis.step(time_us, y, where="post", color="0.75", linewidth=0.6, label="cancelled output")
-    axis.plot(time_us, band_limit(y), color="tab:blue", linewidth=1.4, label="cancelled output, 1.1 MHz band")
+    centre = (TAPS - 1) // 2
+    limited = band_limit(y)
+    axis.plot(time_us[centre:centre + len(limited)], limited, color="tab:blue", linewidth=1.4,
+              label="cancelled output, 1.1 MHz band")
     axis.plot(time_us, reference, color="tab:orange", linestyle="--", linewidth=1.2, label="input, two clocks earlier")
     axis.set_xlabel("time after VALID (us)")
     axis.set_ylabel("differential level / Vr")

@@ -32,10 +32,12 @@ def per_edge(waves, vdd):
     def bit(name):
         return (sample(time, waves[name], settled) > vdd / 2).astype(int)
 
+    # The ladder is off in power-down, so the span is checked only where
+    # the tracking figures use the input.
     span = sample(time, waves["vrefp"] - waves["vrefn"], edges)
-    if np.any(span <= 0):
-        raise WaveformError("reference span is not positive")
-    x = sample(time, waves["inp"] - waves["inn"], edges) / span
+    difference = sample(time, waves["inp"] - waves["inn"], edges)
+    x = np.full(len(edges), np.nan)
+    np.divide(difference, span, out=x, where=span > 0)
     d2 = bit("d2_0") + 2 * bit("d2_1") + 4 * bit("d2_2")
     return bit("d1"), d2, x, bit("valid").astype(bool), edges
 

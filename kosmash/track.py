@@ -4,9 +4,12 @@
 """Tracking measurement of the top bench.
 
 The cancelled output Y[n] equals the input sampled two clocks earlier plus
-second-order shaped quantisation error. The error against the delayed
-input is band-limited to the signal band with a brick-wall DFT mask over the
-record, then reported in percent of full scale (Vr, differential).
+second-order shaped quantisation error. The error against the delayed input
+is band-limited by a linear-phase FIR low-pass that runs over the record
+from the first sample after VALID, and only where its whole window lies
+inside the record, so nothing from the end of the record reaches its start.
+Each band-limited value belongs to the centre of its window. The figures
+are in percent of full scale (Vr, differential).
 """
 
 from dataclasses import dataclass
@@ -17,6 +20,9 @@ from kosmash.cancel import cancel
 
 SAMPLE_HZ = 35.2e6
 BAND_HZ = 1.1e6
+STOP_HZ = 2.5e6
+TAPS = 97
+KAISER_BETA = 6.0
 DELAY = 2
 EARLY = 32
 
@@ -28,17 +34,30 @@ class TrackResult:
     error: np.ndarray
 
 
+def lowpass(sample_hz=SAMPLE_HZ, band_hz=BAND_HZ, stop_hz=STOP_HZ, taps=TAPS, beta=KAISER_BETA):
+    """Kaiser-window FIR, flat to band_hz and 60 dB down from stop_hz, unity gain at DC."""
+    if taps % 2 == 0:
+        raise ValueError("the low-pass needs an odd number of taps")
+    offset = np.arange(taps) - (taps - 1) / 2
+    cutoff = 0.5 * (band_hz + stop_hz) / sample_hz
+    weights = 2 * cutoff * np.sinc(2 * cutoff * offset) * np.kaiser(taps, beta)
+    return weights / weights.sum()
+
+
 def band_limit(signal, sample_hz=SAMPLE_HZ, band_hz=BAND_HZ):
-    """Zero every DFT bin above band_hz; the record is taken as one period."""
+    """Band-limited signal at the centres of the windows that fit in the record.
+
+    The result is TAPS - 1 samples shorter than the record: its sample k
+    belongs to record sample k + (TAPS - 1) / 2.
+    """
     signal = np.asarray(signal, dtype=float)
-    if signal.ndim != 1 or len(signal) < 2:
+    if signal.ndim != 1:
         raise ValueError("band_limit needs a one-dimensional record")
     if not np.all(np.isfinite(signal)):
         raise ValueError("record holds a value that is not finite")
-    spectrum = np.fft.rfft(signal)
-    bins = np.fft.rfftfreq(len(signal), 1.0 / sample_hz)
-    spectrum[bins > band_hz * (1 + 1e-9)] = 0.0
-    return np.fft.irfft(spectrum, n=len(signal))
+    if len(signal) < TAPS + EARLY:
+        raise ValueError(f"record of {len(signal)} samples is too short for a {TAPS}-tap band limit")
+    return np.convolve(signal, lowpass(sample_hz, band_hz), mode="valid")
 
 
 def track_error(d1, d2, x, valid, cycles=256, delay=DELAY, early=EARLY,
@@ -47,7 +66,8 @@ def track_error(d1, d2, x, valid, cycles=256, delay=DELAY, early=EARLY,
 
     d1, d2, x and valid hold one entry for each rising CLK edge: the
     registered codes after the edge, the differential input at the edge in
-    units of Vr, and the VALID flag after the edge.
+    units of Vr, and the VALID flag after the edge. The early figure is the
+    worst of the first band-limited values, whose windows start at VALID.
     """
     valid = np.asarray(valid, dtype=bool)
     x = np.asarray(x, dtype=float)
@@ -63,10 +83,12 @@ def track_error(d1, d2, x, valid, cycles=256, delay=DELAY, early=EARLY,
     if first + cycles > len(valid):
         raise ValueError(f"record ends {first + cycles - len(valid)} edges short of {cycles} after VALID")
 
+    reference = x[first - delay:first - delay + cycles]
+    if not np.all(np.isfinite(reference)):
+        raise ValueError("the input is undefined at an edge that the figures use (reference span not positive)")
     d1 = np.asarray(d1)
     d2 = np.asarray(d2)
     y = cancel(d1[first:first + cycles], d2[first:first + cycles], d1[first - 1], d2[first - 1])
-    reference = x[first - delay:first - delay + cycles]
     error = band_limit(y - reference, sample_hz, band_hz)
     return TrackResult(
         rms_pct=100.0 * float(np.sqrt(np.mean(error ** 2))),

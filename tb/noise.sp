@@ -81,12 +81,8 @@ BQB    bq     0     v = v(bap) - v(bat) - v(ban) + v(bant)
 *==============================================================================
 * noise runs
 *==============================================================================
-* Method, an estimate: each sample holds the Cs1 charge frozen at the end of P1
-* and of P2. P1 sampling is a plain RC, so it adds kT/Cs1 per side. P2 adds the
-* integrated .noise of the Cs1 voltage difference (OTA plus switches), which is
-* input-referred as it stands. The V1 error sampled on Ca in P1 reaches the
-* output first-order shaped and divided by g1. Every sampled variance folds
-* white into 0 to fs/2, so 1.1 MHz at 35.2 MHz keeps 1/16 of it.
+* Sampled variances of the Cs1 charge in P2 and of the stage-2 sample in P1,
+* an estimate. The input referral is in kosmash.noise.
 .control
 op
 let tc = v(tnode)
@@ -102,20 +98,16 @@ setplot noise5
 let rppd_noise_nv = 1e9*onoise_spectrum
 echo "rppd_noise_nv = $&rppd_noise_nv"
 
-let kt = 1.380649e-23*(273.15 + op1.tc)
-let cs = 200.2e-15
-let osr = 16
-let g1 = 0.25
-let shaped = (2*pi/(2*osr))^2/3
-let var_in = 2*kt/cs + noise2.var_p2 + noise4.var_p1*shaped/g1^2
-let vn_in_uv = 1e6*sqrt(var_in/osr)
-let fs_rms = 0.5*op1.vsup/(2*sqrt(2))
-let noise_dbfs = 20*log10(vn_in_uv*1e-6/fs_rms)
+* Scaled to the input in kosmash.noise, so the scaling has its own tests.
+let temp_c = op1.tc
+let vdd = op1.vsup
+let cs_farad = 200.2e-15
+let p2_var = noise2.var_p2
+let p1_var = noise4.var_p1
+print temp_c vdd cs_farad p2_var p1_var > noise.txt
 let p2_uv = 1e6*sqrt(noise2.var_p2)
 let p1_uv = 1e6*sqrt(noise4.var_p1)
 echo "p2_sampled_uv = $&p2_uv"
 echo "p1_sampled_uv = $&p1_uv"
-echo "vn_in_uv = $&vn_in_uv"
-echo "noise_dbfs = $&noise_dbfs"
 .endc
 .end

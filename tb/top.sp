@@ -1,8 +1,6 @@
-* top.sp   kosmash from power-down to a converted -6 dBFS tone
+kosmash top: power-down release and a -6 dBFS tone
 *------------------------------------------------------------------------------
-* kos_modulator with kos_digital co-simulated in Icarus. The tone sits in
-* bin 1 of the 256-sample record (137.5 kHz), so its harmonics up to the
-* eighth fall inside the 1.1 MHz band and count as tracking error.
+* top.sp   whole modulator from power-down to converted tone
 *------------------------------------------------------------------------------
 
 * Clock-to-output delay of the mapped cells at typical.
@@ -12,7 +10,7 @@
 .include "$ROOT/ip/kos_modulator.spice"
 
 .param period = {1/35.2e6}
-.param fin    = {35.2e6/256}
+.param fin    = {35.2e6/256}                                           $ bin 1 of 256, harmonics to the eighth in band
 .param tpd    = 30n
 .param amp    = {vdd/8}
 
@@ -55,6 +53,11 @@ CLVAL   VALID 0 20f
 .option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e10
 
 .control
+* XSPICE drops trtol to 1 as soon as the deck holds an A device, which
+* placed 2.5 times the time points at every CLK edge. The bridges of
+* kos_digital need no tighter step than the transistors around them.
+set xtrtol=7
+
 save v(clk) v(pd) v(inp) v(inn) v(valid) v(d1) v(d2_0) v(d2_1) v(d2_2)
 + v(xdut.vrefp) v(xdut.vrefn) v(xdut.vcmo) v(xdut.vcmi)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)

@@ -14,7 +14,7 @@ STEPS = 16
 FLUSH = 100
 
 
-def write_top(folder, d1_inverted=False, drop=None, garble=False):
+def write_top(folder, d1_inverted=False, drop=None, garble=False, ladder_off_until=0):
     """A top.dat as the bench writes it, from the ideal cascade."""
     edges = FLUSH + 256 + 4
     x = tone(edges)
@@ -31,8 +31,8 @@ def write_top(folder, d1_inverted=False, drop=None, garble=False):
         "clk": clk,
         "inp": VDD / 2 + diff / 2,
         "inn": VDD / 2 - diff / 2,
-        "vrefp": np.full_like(time, 0.75 * VDD),
-        "vrefn": np.full_like(time, 0.25 * VDD),
+        "vrefp": np.where(held < ladder_off_until, VDD / 2 - 0.3e-3, 0.75 * VDD),
+        "vrefn": np.where(held < ladder_off_until, VDD / 2 + 0.3e-3, 0.25 * VDD),
         "valid": np.where(held >= FLUSH, VDD, 0.0),
         "d1": VDD * d1[held],
         "d2_0": VDD * (d2[held] & 1),
@@ -60,6 +60,21 @@ def test_ideal_record(tmp_path, capsys):
     result = figures(capsys)
     assert 0 < result["track_err_pct"] < 0.2
     assert 0 < result["early_err_pct"] < 0.5
+
+
+def test_ladder_off_before_valid(tmp_path, capsys):
+    # power-down edges, where the unpowered ladder gives a span of -0.6 mV
+    write_top(tmp_path)
+    assert top_post.main([str(tmp_path)]) == 0
+    reference = figures(capsys)
+    write_top(tmp_path, ladder_off_until=FLUSH - 10)
+    assert top_post.main([str(tmp_path)]) == 0
+    assert figures(capsys) == reference
+
+
+def test_ladder_off_after_valid(tmp_path):
+    write_top(tmp_path, ladder_off_until=FLUSH + 5)
+    assert top_post.main([str(tmp_path)]) == 1
 
 
 def test_inverted_single_bit_code(tmp_path, capsys):
