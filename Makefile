@@ -16,7 +16,7 @@ PYTHON    ?= python3
 BUILD     := build/rtl
 RTL       := rtl/kos_digital.sv
 COSIM_TOP := tb/kos_digital_cosim.sv
-KIT_CELLS := sg13g2_lgcp_1
+KIT_CELLS := sg13g2_lgcp_1 sg13g2_nand2b_1 sg13g2_inv_1
 
 # abc fails with a long TMPDIR
 YOSYS_ENV := TMPDIR=/tmp

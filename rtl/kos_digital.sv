@@ -23,6 +23,8 @@ module kos_digital #(
     localparam int LAST        = N_BIAS + N_FLUSH - 1;
     localparam int COUNT_WIDTH = $clog2(LAST + 1);
 
+    logic                   run_clk_n;
+    logic                   run_clk;
     logic                   sync_meta;
     logic                   sync_enable;
     logic                   gated_clk;
@@ -30,10 +32,29 @@ module kos_digital #(
     logic [2:0]             ones;
 
     // ------------------------------------------------------------------
+    // Clock stop in power-down
+    // ------------------------------------------------------------------
+
+    // CLK keeps running in power-down, and clocking the synchroniser and
+    // the clock gate there drew 1.8 uA at fast. The first edge after PD
+    // falls can be short. Only the first synchroniser flop can be upset by
+    // it, because the second one then still samples a settled zero.
+    sg13g2_nand2b_1 power_down_stop (
+        .Y   (run_clk_n),
+        .A_N (PD),
+        .B   (CLK)
+    );
+
+    sg13g2_inv_1 run_clock_driver (
+        .Y (run_clk),
+        .A (run_clk_n)
+    );
+
+    // ------------------------------------------------------------------
     // PD release synchroniser
     // ------------------------------------------------------------------
 
-    always_ff @(posedge CLK or posedge PD) begin
+    always_ff @(posedge run_clk or posedge PD) begin
         if (PD) begin
             sync_meta   <= 1'b0;
             sync_enable <= 1'b0;
@@ -54,7 +75,7 @@ module kos_digital #(
     // synchroniser sees an asynchronous reset release.
     sg13g2_lgcp_1 clock_gate (
         .GCLK (gated_clk),
-        .CLK  (CLK),
+        .CLK  (run_clk),
         .GATE (sync_enable)
     );
 

@@ -1,5 +1,7 @@
 * kos_clockgen phases, gaps, edges and enable gating
-.option method=gear reltol=1e-4
+* The 10 Gohm node shunts let the operating point converge at slow, where
+* gmin and source stepping stop at the bench's clock buffer.
+.option method=gear reltol=1e-4 rshunt=1e10
 
 * ------------------------------------------------------------------
 * Supply and stimulus

@@ -1,0 +1,218 @@
+# ------------------------------------------------------------------
+# transfer_spread.py   transfer weights over mismatch samples
+# ------------------------------------------------------------------
+import argparse
+import math
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from kosmash.crossings import prose, table
+from kosmash.runs import (RunError, files, limit_text, log_figures, misses, netlist_note, point_folders, read_config,
+                          read_output, read_record, read_values, usable)
+
+CONFIG = "tb/transfer_spread.toml"
+GENERATOR = "kosmash/transfer_spread.py"
+CORNER = "slow"
+NOMINAL_ROW = "cancellation"
+
+# Figure of tb/transfer.sp and the row that carries it over the samples
+ROWS = {
+    "g1": "g1_spread",
+    "a": "a_spread",
+    "b": "b_spread",
+    "c": "c_spread",
+    "cancel_err_pct": "cancellation_spread",
+}
+LIMIT_ROW = ROWS["cancel_err_pct"]
+
+
+# ------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------
+
+def read_spread(folder, root=None):
+    folder = Path(folder)
+    record_file, log_file = files(folder)
+    record = read_record(record_file)
+    if not usable(record["returncode"]):
+        raise RunError(f"{folder}: signoff exited {record['returncode']}; see {log_file}")
+    try:
+        netlist = netlist_note(read_output(log_file))
+    except RunError as error:
+        raise RunError(f"{log_file}: {error}") from None
+
+    config = read_config(CONFIG, root)
+    rows = {row["name"]: row for row in config["spec"]}
+    lacking = [name for name in (*ROWS.values(), NOMINAL_ROW) if name not in rows]
+    if lacking:
+        raise RunError(f"{CONFIG}: rows {', '.join(lacking)} are missing")
+    planned = rows[LIMIT_ROW].get("samples")
+    if not isinstance(planned, int) or planned < 2:
+        raise RunError(f"{CONFIG}: row {LIMIT_ROW} needs samples of 2 or more")
+
+    figure_of = {row: figure for figure, row in ROWS.items()}
+    samples, nominal = {}, None
+    for row, where, value, _, _ in read_values(folder):
+        if row == NOMINAL_ROW and where == CORNER:
+            nominal = value
+            continue
+        if row not in figure_of:
+            continue
+        match = re.fullmatch(rf"{CORNER} sample (\d+)", where)
+        if not match:
+            raise RunError(f"{folder}: row {row} has a value at {where!r}, expected '{CORNER} sample N'")
+        sample = samples.setdefault(int(match[1]), {})
+        if figure_of[row] in sample:
+            raise RunError(f"{folder}: row {row} has two values at {where}")
+        sample[figure_of[row]] = value
+    if not samples:
+        raise RunError(f"{folder}: values.csv holds no sample of the spread rows; see {log_file}")
+    for number, values in sorted(samples.items()):
+        if lacking := [figure for figure in ROWS if figure not in values]:
+            raise RunError(f"{folder}: sample {number} lacks {', '.join(lacking)}")
+    if sorted(samples) != list(range(1, len(samples) + 1)):
+        raise RunError(f"{folder}: samples {sorted(samples)} are not numbered 1 to {len(samples)}")
+    if len(samples) > planned:
+        raise RunError(f"{folder}: {len(samples)} samples, more than the {planned} of row {LIMIT_ROW}")
+
+    if nominal is None:
+        raise RunError(f"{folder}: values.csv lacks row {NOMINAL_ROW} at {CORNER}, the run without mismatch")
+    plain = [point for point in point_folders(folder, "transfer") if point.name == CORNER]
+    if not plain:
+        raise RunError(f"{folder}/spec/transfer/{CORNER}: missing, the run without mismatch")
+    nominal_figures = log_figures(plain[0], ROWS)
+    if not math.isclose(nominal_figures["cancel_err_pct"], nominal, rel_tol=1e-4, abs_tol=1e-9):
+        raise RunError(f"{folder}: row {NOMINAL_ROW} is {nominal:g} in values.csv but "
+                       f"{nominal_figures['cancel_err_pct']:g} in the log")
+    return {
+        "record": record,
+        "netlist": netlist,
+        "row": rows[LIMIT_ROW],
+        "planned": planned,
+        "samples": samples,
+        "nominal": nominal_figures,
+    }
+
+
+# ------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------
+
+def margin(row, value):
+    return min(sign * (value - bar) for sign, bar in ((1, row.get("min")), (-1, row.get("max"))) if bar is not None)
+
+
+def shown(figure, value):
+    return f"{value:.4g}" if figure == "cancel_err_pct" else f"{value:.6g}"
+
+
+def write(folder, doc, root=None):
+    spread = read_spread(folder, root)
+    record, row, samples = spread["record"], spread["row"], spread["samples"]
+    count = len(samples)
+    errors = {number: values["cancel_err_pct"] for number, values in samples.items()}
+    worst = min(errors, key=lambda number: margin(row, errors[number]))
+    missed = [number for number, value in errors.items() if misses(row, value)]
+
+    lines = [
+        f".. Generated by {GENERATOR} from the run of make transfer-spread. Edit the generator, not this file.",
+        "",
+        "=" * 40,
+        "kosmash transfer weights over mismatch",
+        "=" * 40,
+        "",
+        "1. Design",
+        "=" * 9,
+        "",
+        prose("The cancellation filter removes the stage-1 error only when b = a g1, so the charge transfer of "
+              "every integrator branch is measured by ``tb/transfer.sp``. The bench prints the weights g1, a, b "
+              "and c and the cancellation error b/(a g1) - 1 in percent (``cancel_err_pct``). This document "
+              "gives their spread over fixed-seed mismatch samples at the slow corner (ss, 1.08 V, -40 C, "
+              "worst-case resistors and capacitors). Every figure is a schematic figure, and signoff reported "
+              f"the netlists as: {spread['netlist']}."),
+        "",
+        prose("This record serves to check the model's own per-sample parameter runs against later, and it is "
+              "never a source of the model's parameters."),
+        "",
+        prose(f"This file is generated by ``{GENERATOR}`` (``make transfer-spread``) from the run below, which "
+              f"started on {record['started']:%Y-%m-%d} at {record['started']:%H:%M %Z}. Its {count + 1} runs, the "
+              f"samples and one run without mismatch, took {record['cpu_seconds'] / 60:.1f} CPU-minutes with two "
+              "ngspice runs at a time::"),
+        "",
+        f"    {' '.join(record['command'])}",
+        "",
+    ]
+    if count < spread["planned"]:
+        each = record["cpu_seconds"] / 60 / (count + 1)
+        lines += [
+            prose(f"Only {count} of the {spread['planned']} samples of row {LIMIT_ROW} were run, because the "
+                  f"present transfer bench costs {each:.1f} CPU-minutes a run. ``make transfer-spread`` runs "
+                  "all of them."),
+            "",
+        ]
+    if not missed:
+        verdict = f"Every one of the {count} samples meets the limit."
+    elif len(missed) == 1:
+        verdict = f"One of the {count} samples misses the limit."
+    else:
+        verdict = f"{len(missed)} of the {count} samples miss the limit."
+    lines += [
+        "2. Limit",
+        "=" * 8,
+        "",
+        prose(f"The cancellation row of ``signoff/kosmash.toml`` holds b/(a g1) - 1 to {limit_text(row)}. Its "
+              f"own run has no samples, so ``{CONFIG}`` adds row {LIMIT_ROW} with the same limit over "
+              f"{spread['planned']} samples, and stretch rows that carry g1, a, b and c."),
+        "",
+        "3. Summary",
+        "=" * 10,
+        "",
+        prose("The following table gives the run without mismatch, and the mean, standard deviation, least and "
+              f"greatest value of each figure over the {count} samples."),
+        "",
+    ]
+    summary = []
+    for figure in ROWS:
+        values = [samples[number][figure] for number in sorted(samples)]
+        summary.append([f"``{figure}``", shown(figure, spread["nominal"][figure]),
+                        shown(figure, statistics.fmean(values)), f"{statistics.stdev(values):.3g}",
+                        shown(figure, min(values)), shown(figure, max(values))])
+    lines += table(["Figure", "No mismatch", "Mean", "Sigma", "Least", "Greatest"], summary)
+    lines += [
+        prose(f"The worst sample is {worst}, with b/(a g1) - 1 = {errors[worst]:.4g} %. {verdict}"),
+        "",
+        "4. Samples",
+        "=" * 10,
+        "",
+        prose("The following table gives every sample's figures. Sample k was run with signoff's mismatch seed "
+              "k, so a run of the same deck on the same netlists with that seed draws the same devices. The "
+              "last column marks each sample against the limit."),
+        "",
+    ]
+    body = [[str(number), *(shown(figure, samples[number][figure]) for figure in ROWS),
+             "miss" if number in missed else "met"] for number in sorted(samples)]
+    lines += table(["Sample", *(f"``{figure}``" for figure in ROWS), "Limit"], body)
+    Path(doc).write_text("\n".join(lines))
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kosmash.transfer_spread")
+    parser.add_argument("folder")
+    parser.add_argument("doc")
+    args = parser.parse_args(argv)
+    try:
+        write(args.folder, args.doc)
+    except RunError as error:
+        print(f"transfer_spread: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
