@@ -14,7 +14,7 @@ XMD    GATE  VDD   GOFF  VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 
 * boost while CK is high
 XME    BB    GATE  IN    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMF    GATE  CKB   BT    BT    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ well on BT
+XMF    GATE  CKB   BT    BT    sg13_lv_pmos w=1u l=0.3u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ well on BT, L = 0.3 um leaks 8x less with VDD across in power-down
 
 * main switch
 XMS    OUT   GATE  IN    VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ under 1 kohm on, 200 fF settles in 2 ns

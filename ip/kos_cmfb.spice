@@ -28,10 +28,10 @@ XM11   RTN   PBB   OUTN  VDD   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 XM12   RBN   PB    CMC   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset to VCMO and VBN
-XM13   OUTP  RST   VCMO  VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ overrides the OTA output current
-XM14   OUTP  RSTB  VCMO  VDD   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM15   OUTN  RST   VCMO  VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM16   OUTN  RSTB  VCMO  VDD   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM13   OUTP  RST   VCMO  VSS   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ mid-rail pair, 4 um holds the slow-corner reset within 30 mV
+XM14   OUTP  RSTB  VCMO  VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM15   OUTN  RST   VCMO  VSS   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM16   OUTN  RSTB  VCMO  VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM17   CMC   RST   VBN   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends kos_cmfb

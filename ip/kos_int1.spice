@@ -45,10 +45,10 @@ XG3    SELNN P2 Y1  VDD VSS sg13g2_and2_1
 XG4    SELPN P2 Y1B VDD VSS sg13g2_and2_1
 
 * DAC switches, PMOS to 3/4 VDD and NMOS to 1/4 VDD
-XM5    CSPB  SELPP VREFP VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ about 1 kohm at slow
-XM6    CSPB  SELPN VREFN VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ about 1 kohm at slow
-XM7    CSNB  SELNP VREFP VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM8    CSNB  SELNN VREFN VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5    CSPB  SELPP VREFP VDD   sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 0.5 kohm at slow, so the plate follows the recovering reference closely
+XM6    CSPB  SELPN VREFN VSS   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 0.5 kohm at slow, so the plate follows the recovering reference closely
+XM7    CSNB  SELNP VREFP VDD   sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XM8    CSNB  SELNN VREFN VSS   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 *==============================================================================
 * reset

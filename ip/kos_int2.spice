@@ -8,7 +8,11 @@
 *------------------------------------------------------------------------------
 * Amplifier and common-mode loop
 *------------------------------------------------------------------------------
-XOTA   VDD VSS VGP VGN OUTP OUTN CMC VBP VBPC VBNC VBN kos_ota
+* Two OTAs in parallel, because the feedback factor is near 0.2 (Ca = 2 Ci2)
+* and each output carries the seven flash inputs. One OTA left the weights
+* 9% to 17% short of their values at the end of P2.
+XOTA1  VDD VSS VGP VGN OUTP OUTN CMC VBP VBPC VBNC VBN kos_ota
+XOTA2  VDD VSS VGP VGN OUTP OUTN CMC VBP VBPC VBNC VBN kos_ota
 XCMFB  VDD VSS OUTP OUTN VCMO VBN P2 P2B P1 P1B RST RSTB CMC kos_cmfb
 
 *------------------------------------------------------------------------------
@@ -28,7 +32,9 @@ XCIN4  OUTN VGP  cap_cmim w=5.72u l=5.72u
 *------------------------------------------------------------------------------
 * Ca = 8 units (a = 2), Cb = 1 unit and Cc = 1 unit switched between
 * complementary levels (b = c = 0.5). Separate unit instances keep the
-* ratios to one unit's mismatch.
+* ratios to one unit's mismatch. Cb is drawn 0.9% below a unit, because the
+* finite OTA gain leaves the stage-1 weight g1 0.7% to 0.9% low and the
+* cancellation needs b = a g1 for the weights as built.
 XCAP1  AP  TOPP cap_cmim w=5.72u l=5.72u
 XCAP2  AP  TOPP cap_cmim w=5.72u l=5.72u
 XCAP3  AP  TOPP cap_cmim w=5.72u l=5.72u
@@ -45,8 +51,8 @@ XCAN5  AN  TOPN cap_cmim w=5.72u l=5.72u
 XCAN6  AN  TOPN cap_cmim w=5.72u l=5.72u
 XCAN7  AN  TOPN cap_cmim w=5.72u l=5.72u
 XCAN8  AN  TOPN cap_cmim w=5.72u l=5.72u
-XCBP   BP  TOPP cap_cmim w=5.72u l=5.72u
-XCBN   BN  TOPN cap_cmim w=5.72u l=5.72u
+XCBP   BP  TOPP cap_cmim w=5.695u l=5.695u                             $ 49.56 fF, b = 0.4957
+XCBN   BN  TOPN cap_cmim w=5.695u l=5.695u
 XCCP   CP  TOPP cap_cmim w=5.72u l=5.72u
 XCCN   CN  TOPN cap_cmim w=5.72u l=5.72u
 
@@ -79,28 +85,35 @@ XMYL2  YLO  Y1   VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 *------------------------------------------------------------------------------
 * 3-bit level buses
 *------------------------------------------------------------------------------
-* Code j puts core tap 4j+2 on CHI and tap 30-4j on CLO.
+* Code j puts core tap 4j+2 on CHI and tap 30-4j on CLO. Taps 10 to 22 lie
+* within 0.1 V of mid-rail, where a transmission gate is off at 1.08 V and
+* slow, so their bus switches are bootstrapped. The outer taps keep gate pairs.
+* A bootstrapped switch boosts only on a rising clock, and a code can stay
+* selected for many cycles, so its clock drops in each non-overlap gap to
+* precharge the boost capacitor again.
 XIS0   S0B S0 VDD VSS sg13g2_inv_1
 XIS1   S1B S1 VDD VSS sg13g2_inv_1
-XIS2   S2B S2 VDD VSS sg13g2_inv_1
-XIS3   S3B S3 VDD VSS sg13g2_inv_1
-XIS4   S4B S4 VDD VSS sg13g2_inv_1
-XIS5   S5B S5 VDD VSS sg13g2_inv_1
 XIS6   S6B S6 VDD VSS sg13g2_inv_1
 XIS7   S7B S7 VDD VSS sg13g2_inv_1
+
+XGPH   PANY P1B P2B VDD VSS sg13g2_nand2_1                        $ high in P1 and P2, low in the gaps
+XGB2   K2B S2 PANY VDD VSS sg13g2_nand2_1
+XGB3   K3B S3 PANY VDD VSS sg13g2_nand2_1
+XGB4   K4B S4 PANY VDD VSS sg13g2_nand2_1
+XGB5   K5B S5 PANY VDD VSS sg13g2_nand2_1
+XIB2   K2 K2B VDD VSS sg13g2_inv_1
+XIB3   K3 K3B VDD VSS sg13g2_inv_1
+XIB4   K4 K4B VDD VSS sg13g2_inv_1
+XIB5   K5 K5B VDD VSS sg13g2_inv_1
 
 XMH0N  CHI S0  T2  VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate pair, 50 fF in well under 1 ns
 XMH0P  CHI S0B T2  VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH1N  CHI S1  T6  VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMH1P  CHI S1B T6  VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH2N  CHI S2  T10 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMH2P  CHI S2B T10 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH3N  CHI S3  T14 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMH3P  CHI S3B T14 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH4N  CHI S4  T18 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMH4P  CHI S4B T18 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH5N  CHI S5  T22 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMH5P  CHI S5B T22 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBH2   VDD VSS T10 CHI K2 K2B kos_bootswitch
+XBH3   VDD VSS T14 CHI K3 K3B kos_bootswitch
+XBH4   VDD VSS T18 CHI K4 K4B kos_bootswitch
+XBH5   VDD VSS T22 CHI K5 K5B kos_bootswitch
 XMH6N  CHI S6  T26 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMH6P  CHI S6B T26 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH7N  CHI S7  T30 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -110,14 +123,10 @@ XML0N  CLO S0  T30 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XML0P  CLO S0B T30 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XML1N  CLO S1  T26 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML1P  CLO S1B T26 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML2N  CLO S2  T22 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML2P  CLO S2B T22 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML3N  CLO S3  T18 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML3P  CLO S3B T18 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML4N  CLO S4  T14 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML4P  CLO S4B T14 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML5N  CLO S5  T10 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML5P  CLO S5B T10 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBL2   VDD VSS T22 CLO K2 K2B kos_bootswitch
+XBL3   VDD VSS T18 CLO K3 K3B kos_bootswitch
+XBL4   VDD VSS T14 CLO K4 K4B kos_bootswitch
+XBL5   VDD VSS T10 CLO K5 K5B kos_bootswitch
 XML6N  CLO S6  T6  VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML6P  CLO S6B T6  VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XML7N  CLO S7  T2  VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -135,14 +144,11 @@ XMBN1P BN  P1B YHI VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 XMBN2N BN  P2  YLO VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBN2P BN  P2B YLO VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XMCP1N CP  P1  CLO VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate pair, taps up to mid-rail
-XMCP1P CP  P1B CLO VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCP2N CP  P2  CHI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCP2P CP  P2B CHI VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCN1N CN  P1  CHI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCN1P CN  P1B CHI VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCN2N CN  P2  CLO VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCN2P CN  P2B CLO VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* CHI and CLO reach mid-rail for codes 2 to 5.
+XBCP1  VDD VSS CLO CP  P1 P1B kos_bootswitch
+XBCP2  VDD VSS CHI CP  P2 P2B kos_bootswitch
+XBCN1  VDD VSS CHI CN  P1 P1B kos_bootswitch
+XBCN2  VDD VSS CLO CN  P2 P2B kos_bootswitch
 
 *------------------------------------------------------------------------------
 * Reset

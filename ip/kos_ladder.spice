@@ -95,13 +95,7 @@ XR64  n63    top    VSS  rppd w=20u l=0.51u b=0  $ with XMP1 makes one 24.9 ohm 
 * ----------------------------------------------------------------------
 
 XC1  VREFP  VSS  cap_cmim  w=41u  l=41u  $ 2.5 pF, under the 5625 um2 device limit
-XC2  VREFP  VSS  cap_cmim  w=41u  l=41u
-XC3  VREFP  VSS  cap_cmim  w=41u  l=41u
-XC4  VREFP  VSS  cap_cmim  w=41u  l=41u
 XC5  VREFN  VSS  cap_cmim  w=41u  l=41u
-XC6  VREFN  VSS  cap_cmim  w=41u  l=41u
-XC7  VREFN  VSS  cap_cmim  w=41u  l=41u
-XC8  VREFN  VSS  cap_cmim  w=41u  l=41u
 
 CVREFP  VREFP  VSS  30f  $ wire estimate
 CVREFN  VREFN  VSS  30f  $ wire estimate

@@ -60,22 +60,22 @@ RRSTB  srstb  rstb  200
 XINT   vdd 0 inp inn vrefp vrefn vcmi vcmo y1 y1b p1 p1b p1e p1eb p2 p2b p2e p2eb
 + rst rstb vbp vbpc vbnc vbn outp outn kos_int1
 
-* stage-2 Ca sampling V1 on P1, returned to VCMO on P2
+* stage-2 Ca sampling V1 on P1, its plates at VCMO and VCMI on P2
 XCAP   capt   capb  cap_cmim w=16.3u l=16.3u
 XCAN   cant   canb  cap_cmim w=16.3u l=16.3u
 XSAP   vdd 0 outp capb p1 p1b kos_bootswitch
 XSAN   vdd 0 outn canb p1 p1b kos_bootswitch
 XRAP   vdd 0 vcmo capb p2 p2b kos_bootswitch
 XRAN   vdd 0 vcmo canb p2 p2b kos_bootswitch
-XMAP   capt   p1e   vcmi  0    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAN   cant   p1e   vcmi  0    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBP   capt   p2    vcmi  0    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBN   cant   p2    vcmi  0    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAP   capt   p1e   vcmi  0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAN   cant   p1e   vcmi  0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBP   capt   p2e   vcmi  0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBN   cant   p2e   vcmi  0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * stage-1 latch, held in reset
 XLAT   vdd 0 outp outn vcmo vcmo 0 q1 q1b kos_latch
-CWP    outp   0     20f                                  $ wire estimate
-CWN    outn   0     20f                                  $ wire estimate
+CWP    outp   0     40f                                  $ wire estimate, V1 to stage 2 and latch
+CWN    outn   0     40f                                  $ wire estimate, V1 to stage 2 and latch
 
 *==============================================================================
 * measurement
@@ -100,5 +100,28 @@ if abs(output_step_v) < 0.2*mean(v(vdd))
 end
 echo "settle_ns = $&settle_ns"
 echo "output_step_v = $&output_step_v"
+
+* overshoot past the final value, and the swing back that follows it
+let direction = 1
+if output_step_v < 0
+  let direction = -1
+end
+let excess = (v1 - v1_final)*direction
+meas tran excess_max max excess from=28.985n to=88.5n
+meas tran excess_at max_at excess from=28.985n to=88.5n
+let overshoot_pct = 100*excess_max/abs(output_step_v)
+if overshoot_pct < 0
+  let overshoot_pct = 0
+end
+let ringing_pct = 0
+if excess_at < 88n
+  meas tran swing_back min excess from=$&excess_at to=88.5n
+  let ringing_pct = -100*swing_back/abs(output_step_v)
+end
+if ringing_pct < 0
+  let ringing_pct = 0
+end
+echo "overshoot_pct = $&overshoot_pct"
+echo "ringing_pct = $&ringing_pct"
 .endc
 .end

@@ -4,6 +4,7 @@ kosmash stability: loop phase margins of both integrators in both phases
 *------------------------------------------------------------------------------
 .include "$ROOT/ip/kos_ota.spice"
 .include "$ROOT/ip/kos_cmfb.spice"
+.include "$ROOT/ip/kos_flash.spice"
 .option method=gear reltol=1e-4
 
 *==============================================================================
@@ -13,8 +14,7 @@ VDD    vdd    0     {vdd}
 IREF   0      iref  10u
 REN    vdd    en    1k
 XBIAS  vdd 0 iref en vbp vbpc vbnc vbn vcmi kos_bias
-XRC1   vdd    vcmo  0    rppd w=2u l=6u b=0
-XRC2   vcmo   0     0    rppd w=2u l=6u b=0
+XLAD   vdd 0 vdd vrefn t2 t6 t10 t12 t14 vcmo t18 t20 t22 t26 t30 vrefp kos_ladder
 
 * static CMFB phases, PA on in P2 and PB on in P1
 RPH1   ph1    vdd   1k
@@ -29,6 +29,11 @@ RPH0B  ph0b   vdd   1k
 * at CMC (common mode) with a voltage and a current probe, and the two runs
 * are combined as 1/(1+T) = 1/(1+Tv) + 1/(1+Ti). The virtual grounds get
 * their DC from VCMI and CMC its refresh level through 1 MH chokes.
+*
+* The latches are real instances in P2, where the strobe is low. In P1 they
+* have decided, so each latch input is its measured admittance in that state,
+* 10 kohm in series with 205 fF. The switches are resistors, because a
+* bootstrapped switch has no boosted gate at an operating point.
 
 *==============================================================================
 * stage 1, P2 integrate
@@ -54,16 +59,13 @@ RVPa   ayn   atn   500                                        $ virtual-ground s
 RVNa   ayp   atp   500
 XCSPa  atn   abn   cap_cmim w=11.5u l=11.5u                   $ Cs1, 200 fF
 XCSNa  atp   abp   cap_cmim w=11.5u l=11.5u
-RDPa   abn   0      1k                                         $ DAC switch and ladder
-RDNa   abp   0      1k
+RDPa   abn   0      700                                        $ DAC switch and ladder end
+RDNa   abp   0      700
 CWBPa  abn   0      10f                                        $ wire estimate
 CWBNa  abp   0      10f                                        $ wire estimate
-RLTPa  aop   alp     1k                                         $ latch input filter, 1 kohm and 100 fF
-CLTPa  alp   0      110f
-RLTNa  aon   aln     1k
-CLTNa  aln   0      110f
-CWOPa  aop   0      20f                                        $ wire estimate
-CWONa  aon   0      20f                                        $ wire estimate
+XLATa  vdd 0 aop aon vcmo vcmo 0 aq aqb kos_latch
+CWOPa  aop   0      60f                                        $ wire estimate, in kos_int1 and to stage 2
+CWONa  aon   0      60f                                        $ wire estimate, in kos_int1 and to stage 2
 
 *==============================================================================
 * stage 1, P1 hold
@@ -85,12 +87,12 @@ XCIPb  byn   bop   cap_cmim w=23u l=23u                       $ Ci1, 800 fF
 XCINb  byp   bon   cap_cmim w=23u l=23u
 CWGPb  byp   0      10f                                        $ wire estimate
 CWGNb  byn   0      10f                                        $ wire estimate
-RLTPb  bop   blp     1k                                         $ latch input filter, 1 kohm and 100 fF
-CLTPb  blp   0      110f
-RLTNb  bon   bln     1k
-CLTNb  bln   0      110f
-CWOPb  bop   0      20f                                        $ wire estimate
-CWONb  bon   0      20f                                        $ wire estimate
+RLTPb  bop   blp     10k                                        $ decided latch input
+CLTPb  blp   0      205f
+RLTNb  bon   bln     10k
+CLTNb  bln   0      205f
+CWOPb  bop   0      60f                                        $ wire estimate, in kos_int1 and to stage 2
+CWONb  bon   0      60f                                        $ wire estimate, in kos_int1 and to stage 2
 RSAPb  bop   bap   500                                        $ stage-2 sampling switch
 RSANb  bon   ban   500
 XCAPb  bap   bat   cap_cmim w=16.3u l=16.3u                   $ Ca, 400 fF
@@ -101,7 +103,8 @@ RTANb  banx  0      500
 *==============================================================================
 * stage 2, P2 integrate
 *==============================================================================
-XOTAc  vdd 0 cxp cxn cop con ccx vbp vbpc vbnc vbn kos_ota
+XOTAc1 vdd 0 cxp cxn cop con ccx vbp vbpc vbnc vbn kos_ota
+XOTAc2 vdd 0 cxp cxn cop con ccx vbp vbpc vbnc vbn kos_ota
 XCMFc  vdd 0 cop con vcmo vbn ph1 ph1b ph0 ph0b ph0 ph0b ccy kos_cmfb
 
 VPPc   cxp   cyp   dc 0 ac 0
@@ -125,6 +128,7 @@ CWTNc  ctp   0      20f                                        $ wire estimate
 XCAPc  ctn   can   cap_cmim w=16.3u l=16.3u                   $ Ca, 400 fF
 XCANc  ctp   cap   cap_cmim w=16.3u l=16.3u
 RSAc   can   cap   1k                                         $ Ca plates shorted through a bootstrapped switch
+RDCc   can   vcmo  1e12                                       $ DC level of the shorted plates
 XCBPc  ctn   cbn   cap_cmim w=5.72u l=5.72u                   $ Cb, 50 fF
 XCBNc  ctp   cbp   cap_cmim w=5.72u l=5.72u
 XCCPc  ctn   ccn   cap_cmim w=5.72u l=5.72u                   $ Cc, 50 fF
@@ -133,17 +137,16 @@ RBPc   cbn   0      1k                                         $ level switches 
 RBNc   cbp   0      1k
 RCPc   ccn   0      1k
 RCNc   ccp   0      1k
-RLTPc  cop   clp     143                                        $ seven latch input filters in parallel
-CLTPc  clp   0      770f
-RLTNc  con   cln     143
-CLTNc  cln   0      770f
+XFLc   vdd 0 cop con t10 t12 t14 vcmo t18 t20 t22 0
++      ct1 ct2 ct3 ct4 ct5 ct6 ct7 cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 kos_flash
 CWOPc  cop   0      30f                                        $ wire estimate
 CWONc  con   0      30f                                        $ wire estimate
 
 *==============================================================================
 * stage 2, P1 hold
 *==============================================================================
-XOTAd  vdd 0 dxp dxn dop don dcx vbp vbpc vbnc vbn kos_ota
+XOTAd1 vdd 0 dxp dxn dop don dcx vbp vbpc vbnc vbn kos_ota
+XOTAd2 vdd 0 dxp dxn dop don dcx vbp vbpc vbnc vbn kos_ota
 XCMFd  vdd 0 dop don vcmo vbn ph0 ph0b ph1 ph1b ph0 ph0b dcy kos_cmfb
 
 VPPd   dxp   dyp   dc 0 ac 0
@@ -160,10 +163,10 @@ XCIPd  dyn   dop   cap_cmim w=11.5u l=11.5u                   $ Ci2, 200 fF
 XCINd  dyp   don   cap_cmim w=11.5u l=11.5u
 CWGPd  dyp   0      15f                                        $ wire estimate
 CWGNd  dyn   0      15f                                        $ wire estimate
-RLTPd  dop   dlp     143                                        $ seven latch input filters in parallel
-CLTPd  dlp   0      770f
-RLTNd  don   dln     143
-CLTNd  dln   0      770f
+RLTPd  dop   dlp     1.43k                                      $ seven decided latch inputs
+CLTPd  dlp   0      1.435p
+RLTNd  don   dln     1.43k
+CLTNd  dln   0      1.435p
 CWOPd  dop   0      30f                                        $ wire estimate
 CWONd  don   0      30f                                        $ wire estimate
 
