@@ -91,9 +91,13 @@ XR63  n62    n63    VSS  rppd w=20u l=1.65u b=0
 XR64  n63    top    VSS  rppd w=20u l=0.51u b=0  $ with XMP1 makes one 24.9 ohm unit
 
 * ----------------------------------------------------------------------
-* Decoupling, 10 pF on each end
+* Decoupling, 2.5 pF on each end
 * ----------------------------------------------------------------------
 
+* With 10 pF the ends recovered from the Cs1 kick with a 2.5 ns time
+* constant (about 220 ohm and 11 pF), which set the last decade of the
+* first integrator's settling at slow. 2.5 pF takes a larger kick and is
+* back within 0.1% of the span in under 5 ns.
 XC1  VREFP  VSS  cap_cmim  w=41u  l=41u  $ 2.5 pF, under the 5625 um2 device limit
 XC5  VREFN  VSS  cap_cmim  w=41u  l=41u
 
