@@ -21,15 +21,16 @@ XL7  VDD VSS INP INN R22 R10 CLK T7 TB7  kos_latch
 * Thermometer to one-hot
 * ----------------------------------------------------------------------
 
-* QB of the next latch stands in for an inverter on T
-XD0  S0  TB1       VDD VSS  sg13g2_buf_1
-XD1  S1  T1  TB2   VDD VSS  sg13g2_and2_1
-XD2  S2  T2  TB3   VDD VSS  sg13g2_and2_1
-XD3  S3  T3  TB4   VDD VSS  sg13g2_and2_1
-XD4  S4  T4  TB5   VDD VSS  sg13g2_and2_1
-XD5  S5  T5  TB6   VDD VSS  sg13g2_and2_1
-XD6  S6  T6  TB7   VDD VSS  sg13g2_and2_1
-XD7  S7  T7        VDD VSS  sg13g2_buf_1
+* S(i) = T(i) and not T(i+1), formed as NOR(TB(i), T(i+1)) on the
+* complementary latch outputs
+XD0  S0  T1        VDD VSS  sg13g2_inv_1
+XD1  S1  TB1  T2   VDD VSS  sg13g2_nor2_1
+XD2  S2  TB2  T3   VDD VSS  sg13g2_nor2_1
+XD3  S3  TB3  T4   VDD VSS  sg13g2_nor2_1
+XD4  S4  TB4  T5   VDD VSS  sg13g2_nor2_1
+XD5  S5  TB5  T6   VDD VSS  sg13g2_nor2_1
+XD6  S6  TB6  T7   VDD VSS  sg13g2_nor2_1
+XD7  S7  TB7       VDD VSS  sg13g2_inv_1
 
 CT1  T1  VSS  10f  $ wire estimate
 CT2  T2  VSS  10f  $ wire estimate
