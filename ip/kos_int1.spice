@@ -60,14 +60,4 @@ XM10   VGP   RST   VCMI  VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 XM11   OUTP  RST   OUTN  VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ mid-rail, gate pair
 XM12   OUTP  RSTB  OUTN  VDD   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ mid-rail, gate pair
 
-*==============================================================================
-* wire estimates
-*==============================================================================
-CWGP   VGP   VSS   10f                                                                              $ wire estimate
-CWGN   VGN   VSS   10f                                                                              $ wire estimate
-CWOP   OUTP  VSS   20f                                                                              $ wire estimate
-CWON   OUTN  VSS   20f                                                                              $ wire estimate
-CWBP   CSPB  VSS   10f                                                                              $ wire estimate
-CWBN   CSNB  VSS   10f                                                                              $ wire estimate
-
 .ends kos_int1

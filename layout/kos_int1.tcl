@@ -8,30 +8,31 @@
 # sizes from the schematic
 #==============================================================================
 # MOS entries are {finger width, length, fingers} in um, as in the SPICE
-# files (finger width = w / ng there). The OTA is drawn in two-finger units,
-# so its finger counts must be even.
+# files (finger width = w / ng there). The OTA is drawn in two-finger units;
+# a device with an odd finger count adds one single-finger unit.
 
 #                        finger  length  fingers
-set ota_tail           {5.0     1.0     20}     ;# kos_ota XMT
-set ota_input          {5.0     0.3     16}     ;# XM1, XM2
-set ota_sink           {4.0     1.0     6}      ;# XM3, XM4 on VBN
-set ota_cmfb_sink      {4.0     1.0     6}      ;# XM5, XM6 on CMC
-set ota_ncascode       {5.0     1.5     6}      ;# XM7, XM8
-set ota_pcascode       {4.0     1.0     14}     ;# XM9, XM10
-set ota_source         {5.0     1.0     10}     ;# XM11, XM12
+set ota_tail           {5.0     1.0     30}     ;# kos_ota XMT
+set ota_input          {5.0     0.3     24}     ;# XM1, XM2
+set ota_sink           {4.0     1.0     9}      ;# XM3, XM4 on VBN
+set ota_cmfb_sink      {4.0     1.0     9}      ;# XM5, XM6 on CMC
+set ota_ncascode       {5.0     1.0     6}      ;# XM7, XM8
+set ota_pcascode       {4.0     1.0     21}     ;# XM9, XM10
+set ota_source         {5.0     1.0     15}     ;# XM11, XM12
 
-# Switches are single-finger devices: {width, length}.
-#                        width   length
-set sample_switch      {2.0     0.13}           ;# kos_int1 XM1..XM4
-set dac_pswitch        {4.0     0.13}           ;# XM5, XM7
-set dac_nswitch        {2.0     0.13}           ;# XM6, XM8
-set vg_reset           {1.0     0.13}           ;# XM9, XM10
-set out_reset          {2.0     0.13}           ;# XM11, XM12
-set cmfb_switch        {1.0     0.13}           ;# kos_cmfb XM1..XM12
-set cmfb_out_reset     {2.0     0.13}           ;# XM13..XM16
-set cmfb_cmc_reset     {1.0     0.13}           ;# XM17
-set boot_switch        {1.0     0.13}           ;# kos_bootswitch XMA..XMF
-set boot_main          {2.0     0.13}           ;# XMS
+# Switches: {finger width, length, fingers}
+#                        finger  length  fingers
+set sample_switch      {2.0     0.13    1}      ;# kos_int1 XM1..XM4
+set dac_pswitch        {4.0     0.13    2}      ;# XM5, XM7
+set dac_nswitch        {4.0     0.13    1}      ;# XM6, XM8
+set vg_reset           {1.0     0.13    1}      ;# XM9, XM10
+set out_reset          {2.0     0.13    1}      ;# XM11, XM12
+set cmfb_switch        {1.0     0.13    1}      ;# kos_cmfb XM1..XM12
+set cmfb_out_reset     {4.0     0.13    1}      ;# XM13..XM16
+set cmfb_cmc_reset     {1.0     0.13    1}      ;# XM17
+set boot_switch        {1.0     0.13    1}      ;# kos_bootswitch XMA..XME
+set boot_feed          {1.0     0.3     1}      ;# XMF
+set boot_main          {2.0     0.13    1}      ;# XMS
 
 # MIM capacitors: {width, length} in um.
 set cap_unit           {11.5    11.5}           ;# Cs1 1 unit, Ci1 4 units a side
@@ -43,9 +44,10 @@ set cap_boost          {8.0     8.0}            ;# kos_bootswitch XCB
 # drawing rules
 #==============================================================================
 set unit_gap           0.6      ;# diffusion gap between OTA units
+set strap_height       0.45     ;# Metal3 straps over the OTA rows
 set track_pitch        0.7      ;# Metal3 routing channels
 set track_width        0.3
-set cap_gap            0.6      ;# Metal5 gap between MIM units
+set cap_gap            2.0      ;# Metal5 gap between MIM units, wide for little edge coupling
 
 drc off
 crashbackups stop
@@ -115,6 +117,15 @@ proc stack {lower upper x y} {
     }
 }
 
+# Label of an inner net on metal already drawn, so that the extracted
+# netlist keeps its name
+proc tag {name layer x y} {
+    set xa [snap [expr {$x - 0.05}]]
+    set ya [snap [expr {$y - 0.05}]]
+    box values ${xa}um ${ya}um [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
+    label $name c $layer
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -130,13 +141,19 @@ proc tap {kind x1 x2 y} {
     rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
 }
 
-# Device cells come from the kit's generators, one cell for each parameter set.
+# Device cells come from the kit's generators, one cell for each parameter
+# set. The generators name a cell by a short hash of its parameters, and a
+# second parameter set with the same hash would be drawn into the first
+# cell, so every cell is renamed as soon as it is made.
 array set generated {}
 proc generate {device args} {
     global generated
     set key [list $device {*}$args]
     if {![info exists generated($key)]} {
-        set generated($key) [magic::gencell_makecell sg13g2::$device {*}$args doports 0]
+        set made [magic::gencell_makecell sg13g2::$device {*}$args doports 0]
+        set name ${device}_[array size generated]
+        cellname rename $made $name
+        set generated($key) $name
     }
     return $generated($key)
 }
@@ -210,18 +227,95 @@ proc pair_pattern {n} {
     return $best$right
 }
 
+# Pattern of a matched pair of devices with the given finger count and
+# length each. An odd number of two-finger units is drawn as one unit less
+# and two single-finger units, so that the pattern stays a palindrome. An
+# odd finger count puts one single-finger unit of each device at the
+# centre, in the order that keeps the two centroids closest.
+proc unit_pattern {fingers l} {
+    set units [expr {$fingers / 2}]
+    if {$fingers % 2 == 0 && $units % 2 == 1} {
+        set half [pair_pattern [expr {$units - 1}]]
+        set middle [expr {[string length $half] / 2}]
+        return [string range $half 0 [expr {$middle - 1}]]baab[string range $half $middle end]
+    }
+    set half [pair_pattern $units]
+    if {$fingers % 2 == 0} {
+        return $half
+    }
+    set middle [expr {[string length $half] / 2}]
+    set best ""
+    foreach singles {ab ba} {
+        set pattern [string range $half 0 [expr {$middle - 1}]]$singles[string range $half $middle end]
+        set a [finger_x $pattern $l A]
+        set b [finger_x $pattern $l B]
+        set error [expr {abs(([tcl::mathop::+ {*}$a] - [tcl::mathop::+ {*}$b]) / $fingers)}]
+        if {$best eq "" || $error < $best_error} {
+            set best $pattern
+            set best_error $error
+        }
+    }
+    return $best
+}
+
+# A single device: two-finger units, an odd finger count adds one
+# single-finger unit at the centre
+proc single_pattern {fingers} {
+    set units [string repeat A [expr {$fingers / 2}]]
+    if {$fingers % 2} {
+        set middle [expr {[string length $units] / 2}]
+        set units [string range $units 0 [expr {$middle - 1}]]a[string range $units $middle end]
+    }
+    return $units
+}
+
 #==============================================================================
 # OTA rows
 #==============================================================================
-# One row of two-finger units (drain, source, drain). devices maps a pattern
-# letter to {drain source gate_side}. straps lists the Metal3 straps laid
-# over the row from top to bottom; every stripe of a unit drops a via on the
-# strap of its net. A dummy net adds a unit at each end with every terminal
-# on that net. Returns the row's geometry.
-proc ota_row {type w l pattern devices straps y {dummy ""}} {
+# Centres of the units of a row, which is centred on x = 0. An upper-case
+# letter of a pattern is a two-finger unit (drain, source, drain), a
+# lower-case one a single-finger unit (drain, source) of the same device.
+proc unit_centres {pattern l} {
     global unit_gap
     set p [expr {$l + 0.38}]
-    set pitch [expr {2 * $p + 0.3 + $unit_gap}]
+    set xs {}
+    set x 0.0
+    set previous 0.0
+    foreach letter [split $pattern ""] {
+        set width [expr {([string is upper $letter] ? 2 : 1) * $p + 0.3}]
+        if {[llength $xs]} {
+            set x [expr {$x + ($previous + $width) / 2.0 + $unit_gap}]
+        }
+        lappend xs $x
+        set previous $width
+    }
+    set first [expr {([string is upper [string index $pattern 0]] ? 2 : 1) * $p + 0.3}]
+    set shift [expr {-([lindex $xs 0] - $first / 2.0 + $x + $previous / 2.0) / 2.0}]
+    return [lmap x $xs {expr {$x + $shift}}]
+}
+
+# Gate fingers of one device letter in a row
+proc finger_x {pattern l letter} {
+    set p [expr {$l + 0.38}]
+    set xs {}
+    foreach unit [split $pattern ""] x [unit_centres $pattern $l] {
+        if {[string toupper $unit] ne $letter} continue
+        set fingers [expr {[string is upper $unit] ? 2 : 1}]
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            lappend xs [expr {$x + ($finger - ($fingers - 1) / 2.0) * $p}]
+        }
+    }
+    return $xs
+}
+
+# One row of units. devices maps an upper-case letter to {drain source
+# gate_side}. straps lists the Metal3 straps laid over the row from top to
+# bottom; every stripe of a unit drops a via on the strap of its net. A
+# dummy net adds a unit at each end with every terminal on that net.
+# Returns the row's geometry.
+proc ota_row {type w l pattern devices straps y {dummy ""}} {
+    global strap_height
+    set p [expr {$l + 0.38}]
     # The left dummy takes its gate contact at the top and the right one at
     # the bottom, so that the gate lines leave the row past the dummies'
     # open poly ends: the top line to the right, the bottom line to the left.
@@ -231,32 +325,38 @@ proc ota_row {type w l pattern devices straps y {dummy ""}} {
         dict set devices Y [list $dummy $dummy bottom]
     }
     set n [string length $pattern]
+    set xs [unit_centres $pattern $l]
+    set first [expr {([string is upper [string index $pattern 0]] ? 2 : 1) * $p + 0.3}]
+    set last [expr {([string is upper [string index $pattern end]] ? 2 : 1) * $p + 0.3}]
+    set left [expr {[lindex $xs 0] - $first / 2.0}]
+    set right [expr {[lindex $xs end] + $last / 2.0}]
 
-    # straps
+    # Straps are narrow and spread over the finger width, because their
+    # coupling to each other loads the output and folding nodes.
     set k [llength $straps]
-    set top [expr {$y + $w / 2.0 - 0.35}]
-    set height [expr {($w - 0.7 - ($k - 1) * 0.4) / $k}]
+    set top [expr {$y + $w / 2.0 - 0.35 - $strap_height / 2.0}]
+    set spacing [expr {$k > 1 ? ($w - 0.7 - $strap_height) / ($k - 1) : 0}]
     set strap_y [dict create]
     for {set j 0} {$j < $k} {incr j} {
-        dict set strap_y [lindex $straps $j] [expr {$top - $height / 2.0 - $j * ($height + 0.4)}]
+        dict set strap_y [lindex $straps $j] [expr {$top - $j * $spacing}]
     }
-    set x_first [expr {-($n - 1) / 2.0 * $pitch}]
-    set x_last [expr {-$x_first}]
     foreach net $straps {
-        hbar m3 [expr {$x_first - $p - 0.3}] [expr {$x_last + $p + 0.3}] [dict get $strap_y $net] $height
+        hbar m3 [expr {$left - 0.15}] [expr {$right + 0.15}] [dict get $strap_y $net] $strap_height
     }
 
     # units and their vias
     set gate_x [dict create top {} bottom {}]
     for {set i 0} {$i < $n} {incr i} {
         set letter [string index $pattern $i]
-        lassign [dict get $devices $letter] drain source side
-        set x [expr {$x_first + $i * $pitch}]
+        set fingers [expr {[string is upper $letter] ? 2 : 1}]
+        lassign [dict get $devices [string toupper $letter]] drain source side
+        set x [lindex $xs $i]
         set topc [expr {$side eq "top"}]
-        place_mos $type $w $l 2 $topc [expr {!$topc}] 0 $x $y
-        via 2 $x [dict get $strap_y $source]
-        via 2 [expr {$x - $p}] [dict get $strap_y $drain]
-        via 2 [expr {$x + $p}] [dict get $strap_y $drain]
+        place_mos $type $w $l $fingers $topc [expr {!$topc}] 0 $x $y
+        for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+            set net [expr {$stripe % 2 ? $source : $drain}]
+            via 2 [expr {$x + ($stripe - $fingers / 2.0) * $p}] [dict get $strap_y $net]
+        }
         if {$letter in {X Y}} {
             # dummy gate tied to its outer drain stripe
             set out [expr {$letter eq "X" ? -1 : 1}]
@@ -266,7 +366,9 @@ proc ota_row {type w l pattern devices straps y {dummy ""}} {
             rect m1 [expr {$x + $out * $p - 0.15}] [expr {$y + $up * ($w / 2.0 - 0.3)}] \
                 [expr {$x + $out * $p + 0.15}] [expr {$yg + $up * 0.105}]
         } else {
-            dict lappend gate_x $side [expr {$x - $p / 2.0}] [expr {$x + $p / 2.0}]
+            for {set finger 0} {$finger < $fingers} {incr finger} {
+                dict lappend gate_x $side [expr {$x + ($finger - ($fingers - 1) / 2.0) * $p}]
+            }
         }
     }
 
@@ -281,8 +383,8 @@ proc ota_row {type w l pattern devices straps y {dummy ""}} {
         hbar m1 $x1 $x2 [dict get $gate_y $side] 0.21
         dict set gate_span $side [list $x1 $x2]
     }
-    return [dict create y $y w $w strap_y $strap_y strap_h $height gate_y $gate_y gate_span $gate_span \
-        left [expr {$x_first - $p - 0.15}] right [expr {$x_last + $p + 0.15}]]
+    return [dict create y $y w $w strap_y $strap_y strap_h $strap_height gate_y $gate_y gate_span $gate_span \
+        left $left right $right]
 }
 
 # Gate line from the row end to a via stack up to Metal4 at x
@@ -295,6 +397,17 @@ proc gate_tap {row side x} {
         hbar m1 $x2 [expr {$x + 0.2}] $yg 0.21
     }
     stack 1 4 $x $yg
+}
+
+# Gate line of the input pair to a via stack up to Metal4 at x. The stack is
+# set off from the row, so that its pads clear the drain stripes. Returns
+# the height of the stack.
+proc gate_drop {row side x} {
+    set yg [dict get $row gate_y $side]
+    set ys [expr {$yg + ($side eq "top" ? 0.55 : -0.55)}]
+    vbar m1 $x $yg $ys 0.21
+    stack 1 4 $x $ys
+    return $ys
 }
 
 proc strap {row net} {
@@ -402,37 +515,56 @@ proc switch_band {y0 devices chan ngate pgate reach} {
 
     # devices and stubs
     foreach device $devices {
-        lassign $device type x w l drain gate source flip well
-        set half [expr {($l + 0.38) / 2.0}]
-        set xd [expr {$flip ? $x + $half : $x - $half}]
-        set xs [expr {$flip ? $x - $half : $x + $half}]
+        lassign $device type x w l drain gate source flip well nf
+        if {$nf eq ""} {set nf 1}
+        set pitch [expr {$l + 0.38}]
         set orient [expr {$flip ? "h" : 0}]
+        set terminals {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xt [expr {$x + ($k - $nf / 2.0) * $pitch * ($flip ? -1 : 1)}]
+            lappend terminals $xt [expr {$k % 2 ? $source : $drain}]
+        }
+        set gates {}
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend gates [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
+        }
         if {$type eq "n"} {
             set yc [expr {$y_nbot + $w / 2.0}]
-            place_mos n $w $l 1 1 0 100 $x $yc $orient
-            foreach {xt net} [list $xd $drain $xs $source] {
+            place_mos n $w $l $nf 1 0 100 $x $yc $orient
+            foreach {xt net} $terminals {
                 set yt [dict get $ctracks $net]
                 stub $xt [expr {$yt - 0.15}] [expr {$yc - $w / 2.0 + 0.3}] $net
                 cut 2 $xt $yt
                 dict lappend points chan:$net $xt
             }
             set yt [dict get $gtracks $gate]
-            vbar m2 $x [expr {$yc + $w / 2.0 + 0.1}] [expr {$yt + 0.15}] 0.2
-            cut 2 $x $yt
-            dict lappend points n:$gate $x
+            set yg [expr {$yc + $w / 2.0 + 0.22}]
+            foreach xg $gates {
+                vbar m2 $xg [expr {$yc + $w / 2.0 + 0.1}] [expr {$yt + 0.15}] 0.2
+                cut 2 $xg $yt
+                dict lappend points n:$gate $xg
+            }
         } else {
             set yc [expr {$y_ptop - $w / 2.0}]
-            place_mos p $w $l 1 0 1 100 $x $yc $orient
-            foreach {xt net} [list $xd $drain $xs $source] {
+            place_mos p $w $l $nf 0 1 100 $x $yc $orient
+            foreach {xt net} $terminals {
                 set yt [dict get $ctracks $net]
                 stub $xt [expr {$yc + $w / 2.0 - 0.3}] [expr {$yt + 0.15}] $net
                 cut 2 $xt $yt
                 dict lappend points chan:$net $xt
             }
             set yt [dict get $ptracks $gate]
-            vbar m2 $x [expr {$yt - 0.15}] [expr {$yc - $w / 2.0 - 0.1}] 0.2
-            cut 2 $x $yt
-            dict lappend points p:$gate $x
+            set yg [expr {$yc - $w / 2.0 - 0.22}]
+            foreach xg $gates {
+                vbar m2 $xg [expr {$yt - 0.15}] [expr {$yc - $w / 2.0 - 0.1}] 0.2
+                cut 2 $xg $yt
+                dict lappend points p:$gate $xg
+            }
+        }
+        # The generator leaves the gate contacts of short fingers closer
+        # than the Metal1 spacing, so they are joined.
+        if {$nf > 1} {
+            hbar m1 [tcl::mathfunc::min {*}$gates] [tcl::mathfunc::max {*}$gates] $yg 0.21
         }
     }
 
@@ -518,12 +650,17 @@ proc band_height {chan ngate pgate wn wp} {
 # is centred on y = 0, the input band below it, the virtual-ground and CMFB
 # band above it, then the OTA.
 
-set vdd_ring_x   56.5           ;# centre lines of the supply rings
-set vss_ring_x   59.5
-set ring_width   2.0
-set edge_x       61.0
-set x_p1b       -53.0           ;# band-to-band clock lines left of the array
-set x_p2        -54.0
+lassign $cap_unit cap_w cap_l
+set plate       [expr {$cap_w + 1.2}]
+set cap_pitch   [expr {$plate + $cap_gap}]
+set array_half  [expr {3 * $cap_pitch + $plate / 2.0}]
+
+set x_p1b       [expr {-$array_half - 4.0}]     ;# band-to-band clock lines left of the array
+set x_p2        [expr {-$array_half - 5.0}]
+set vdd_ring_x  [expr {$array_half + 7.5}]      ;# centre lines of the supply rings
+set vss_ring_x  [expr {$array_half + 10.5}]
+set ring_width  2.0
+set edge_x      [expr {$array_half + 12.0}]
 
 # Metal4 columns of the OTA, mirrored about x = 0 for P and N
 set x_tail       0.0
@@ -532,32 +669,31 @@ set x_out        6.0
 set x_src        9.0
 set x_supply    12.0
 set x_vss       15.0
-set x_vg        22.0
-set x_vbp      -27.0
-set x_vbpc     -28.0
-set x_vbnc     -29.0
 set x_vbn       30.0
 set x_cmc       31.0
+
+# The virtual grounds rise to the input pair's gate lines next to their
+# switches, which keeps their band track short.
+set x_vgp       10.0
+set x_vgn      -10.0
 
 load kos_int1
 
 #==============================================================================
 # Cs1 and Ci1 array
 #==============================================================================
-# Seven columns by four rows at the minimum pitch. The outer ring is dummy
+# Seven columns by four rows, cap_gap apart. The outer ring is dummy
 # units with both plates on VSS. The ten working units sit in common
 # centroid, mirrored about x = 0:
 #   CiP CiN CsP CiN CiP
 #   CiP CiN CsN CiN CiP
-# The two units of a Ci column are joined plate to plate and take one
-# TopMetal2 strip (top plates) and one Metal4 strip (bottom plates) at the
-# column's centre, so that no strip passes a unit of the other half. The Cs
-# column has a strip of each kind for each half, 2.5 um either side of its
-# centre.
+# The two units of a Ci column share one TopMetal2 strip (top plates) and
+# one Metal4 strip (bottom plates) at the column's centre, so that no strip
+# passes a unit of the other half. The Cs column has a strip of each kind
+# for each half, 2.5 um either side of its centre. The Ci units are not
+# joined plate to plate, because a join adds about 0.2% to Ci and none to
+# Cs, which shifts g1.
 
-lassign $cap_unit cap_w cap_l
-set plate     [expr {$cap_w + 1.2}]
-set cap_pitch [expr {$plate + $cap_gap}]
 set top_half  [expr {$cap_w / 2.0 - 0.2}]
 set strip_offset 2.5
 
@@ -586,10 +722,10 @@ for {set row 0} {$row < 4} {incr row} {
 # array edge and the buses above it
 set array_top   [expr {[cap_y 0] + $plate / 2.0}]
 set array_bot   [expr {-$array_top}]
-set vgp_bus     [expr {[cap_y 0] + $top_half + 1.7 + 1.0}]
-set vgn_bus     [expr {$vgp_bus + 4.5}]
 set outn_bus    [expr {$array_top + 1.0}]
 set outp_bus    [expr {$outn_bus + 2.0}]
+set vgp_bus     [expr {$outp_bus + 2.5}]
+set vgn_bus     [expr {$vgp_bus + 5.0}]
 
 set strips [dict create]
 dict for {place kind} $core {
@@ -599,11 +735,6 @@ dict for {place kind} $core {
     set y [cap_y $row]
     if {$column == 3} {
         set x [expr {$x + ($row == 1 ? -$strip_offset : $strip_offset)}]
-    } elseif {$row == 2} {
-        # joined to the unit above, which takes the strips
-        rect m6 [expr {$x - 1.0}] [expr {$y + $top_half - 0.1}] [expr {$x + 1.0}] [expr {$y + $cap_pitch - $top_half + 0.1}]
-        rect m5 [expr {$x - 1.0}] [expr {$y + $plate / 2.0 - 0.1}] [expr {$x + 1.0}] [expr {$y + $cap_pitch - $plate / 2.0 + 0.1}]
-        continue
     }
     via 6 $x $y
     cut 4 $x $y
@@ -611,8 +742,8 @@ dict for {place kind} $core {
     dict lappend strips $bottom_net [list $x $y]
 }
 
-# top plates: TopMetal2 strips up to TopMetal1 buses, which reach the OTA's
-# columns at x = +-x_vg; Cs1 goes further up
+# top plates: TopMetal2 strips down to Metal5 buses, which reach the
+# virtual-ground columns; Cs1 goes further up
 proc column_strips {net} {
     global strips
     set columns [dict create]
@@ -625,26 +756,26 @@ proc column_strips {net} {
     return $columns
 }
 
-foreach {net bus} [list VGN $vgn_bus VGP $vgp_bus] {
-    set xs [list -$x_vg $x_vg]
+foreach {net bus column} [list VGN $vgn_bus $x_vgn VGP $vgp_bus $x_vgp] {
+    set xs [list $column]
     dict for {x y} [column_strips $net] {
         vbar m7 $x [expr {$y - 1.0}] [expr {$bus + 1.0}] 2.0
-        via 6 $x $bus
+        stack 5 7 $x $bus
         lappend xs $x
     }
-    hbar m6 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] $bus 2.0
+    hbar m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.31}] [expr {[tcl::mathfunc::max {*}$xs] + 0.31}] $bus 0.62
 }
 
 # bottom plates: Metal4 strips up to Metal3 buses, which reach the OTA's
 # output columns
-foreach {net bus} [list OUTN $outn_bus OUTP $outp_bus] {
-    set xs [list -$x_out $x_out]
+foreach {net bus column} [list OUTN $outn_bus $x_out OUTP $outp_bus -$x_out] {
+    set xs [list $column]
     dict for {x y} [column_strips $net] {
-        vbar m4 $x [expr {$y - 0.5}] [expr {$bus + 0.5}] 1.0
+        vbar m4 $x [expr {$y - 0.25}] [expr {$bus + 0.25}] 0.5
         via 3 $x $bus
         lappend xs $x
     }
-    hbar m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] $bus 1.0
+    hbar m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] $bus 0.5
 }
 
 # dummy ring: plates joined across the gaps, top tied to bottom at both
@@ -688,17 +819,18 @@ foreach side {-1 1} {
 proc mirror_devices {devices names} {
     set mirrored {}
     foreach device $devices {
-        lassign $device type x w l drain gate source flip well
+        lassign $device type x w l drain gate source flip well nf
         lappend mirrored [list $type [expr {-$x}] $w $l \
             [string map $names $drain] [string map $names $gate] [string map $names $source] \
-            [expr {!$flip}] [string map $names $well]]
+            [expr {!$flip}] [string map $names $well] $nf]
     }
     return $mirrored
 }
 
 lassign $boot_switch wb lb
+lassign $boot_feed wbf lbf
 lassign $boot_main wm lm
-lassign $dac_pswitch wdp ldp
+lassign $dac_pswitch wdp ldp fdp
 lassign $dac_nswitch wdn ldn
 
 set input_half [list \
@@ -706,11 +838,11 @@ set input_half [list \
     [list n -17.0 $wb $lb GOFF_P P1B    VSS    0 {}] \
     [list n -15.0 $wb $lb GATE_P VDD    GOFF_P 0 {}] \
     [list n -13.0 $wb $lb BB_P   GATE_P INP    0 {}] \
-    [list n -10.5 $wm $lm CSPB   GATE_P INP    0 {}] \
-    [list n  -7.5 $wdn $ldn CSPB SELPN  VREFN  0 {}] \
+    [list n -11.0 $wm $lm CSPB   GATE_P INP    0 {}] \
+    [list n  -7.0 $wdn $ldn CSPB SELPN  VREFN  0 {}] \
     [list p -18.0 $wb $lb BT_P   GATE_P VDD    0 BT_P] \
-    [list p -16.0 $wb $lb GATE_P P1B    BT_P   0 BT_P] \
-    [list p  -9.0 $wdp $ldp CSPB SELPP  VREFP  0 VDD]]
+    [list p -16.0 $wbf $lbf GATE_P P1B  BT_P   0 BT_P] \
+    [list p  -9.0 $wdp $ldp CSPB SELPP  VREFP  0 VDD $fdp]]
 set input_names {_P _N INP INN CSPB CSNB SELPN SELNN SELPP SELNP}
 set input_devices [concat $input_half [mirror_devices $input_half $input_names]]
 
@@ -828,7 +960,7 @@ foreach {side net} {-1 CSPB 1 CSNB} {
     set x [expr {$side * $strip_offset}]
     set y [track $input_band chan $net]
     lassign [lindex [dict get $strips $net] 0] xu yu
-    vbar m4 $x $y [expr {$yu + 0.5}] 1.0
+    vbar m4 $x $y [expr {$yu + 0.25}] 0.5
     via 3 $x $y
 }
 
@@ -863,11 +995,12 @@ set vg_devices [concat $vg_half [mirror_devices $vg_half $vg_names] [list \
     [list n   0.0 $wo $lo OUTP RST  OUTN 0 {}] \
     [list p   0.0 $wo $lo OUTP RSTB OUTN 0 VDD]]]
 
-set vg_chan  {VSS VDD CSPT|CSNT VGN|VGP VCMI OUTP OUTN RTP|RTN RBP|RBN VCMO VBN CMC}
+# Empty lines around the outputs keep their neighbours at a distance.
+set vg_chan  {VSS VDD CSPT|CSNT VGN|VGP VCMI {} OUTP OUTN {} RTP|RTN RBP|RBN VCMO VBN CMC}
 set vg_ngate {P1E P2E RST P1 P2}
 set vg_pgate {RSTB P1B P2B}
 
-# CMFB capacitors stand above the band, outside the OTA's bias columns
+# CMFB capacitors stand above the band, beside the input pair and tail rows
 lassign $cap_sense wsense lsense
 lassign $cap_refresh wref lref
 set x_cmfb_cap  45.0
@@ -876,12 +1009,12 @@ set x_rbp_drop  45.0            ;# refresh capacitor bottom plate
 set x_rtp_drop  38.5            ;# refresh capacitor top plate
 set x_outp_drop 36.5            ;# sense capacitor top plate
 
-set vg_bottom [expr {$vgn_bus + 1.0 - 0.35}]
+set vg_bottom [expr {$vgn_bus + 2.0}]
 set reach [dict create \
     chan:VSS [list -$vss_ring_x $vss_ring_x] \
     chan:VDD [list -$vdd_ring_x $vdd_ring_x] \
     chan:CSPT [list -$strip_offset] chan:CSNT [list $strip_offset] \
-    chan:VGN [list -$x_vg] chan:VGP [list $x_vg] \
+    chan:VGN [list $x_vgn] chan:VGP [list $x_vgp] \
     chan:VCMI [list -$edge_x] \
     chan:OUTP [list -$x_out -$x_outp_drop] chan:OUTN [list $x_out $x_outp_drop] \
     chan:RTP [list -$x_rtp_drop] chan:RTN [list $x_rtp_drop] \
@@ -915,17 +1048,6 @@ foreach y [list [track $input_band p P2] [track $vg_band n P2]] {
 #==============================================================================
 # OTA
 #==============================================================================
-proc unit_count {fingers} {
-    if {$fingers % 2} {
-        error "OTA finger count $fingers is odd; units have two fingers"
-    }
-    return [expr {$fingers / 2}]
-}
-
-proc unit_pattern {fingers} {
-    return [pair_pattern [unit_count $fingers]]
-}
-
 # Rows from the bottom: input pair, tail, NMOS sinks and cascodes, PMOS
 # cascodes and sources. The input pair sits next to the band below, which
 # keeps the virtual-ground wiring short.
@@ -938,26 +1060,26 @@ lassign $ota_pcascode w2 l2 f2
 lassign $ota_source w1 l1 f1
 
 set y4 [expr {[dict get $vg_band top] + 1.5 + $w4 / 2.0}]
-set y3 [expr {$y4 + $w4 / 2.0 + 4.2 + $w3 / 2.0}]
+set y3 [expr {$y4 + $w4 / 2.0 + 4.7 + $w3 / 2.0}]
 set y7 [expr {$y3 + $w3 / 2.0 + 4.6 + $w7 / 2.0}]
 set y6 [expr {$y7 + $w7 / 2.0 + 1.4 + $w6 / 2.0}]
 set y5 [expr {$y6 + $w6 / 2.0 + 1.4 + $w5 / 2.0}]
 set y2 [expr {$y5 + $w5 / 2.0 + 2.4 + $w2 / 2.0}]
 set y1 [expr {$y2 + $w2 / 2.0 + 1.4 + $w1 / 2.0}]
 
-set row4 [ota_row p $w4 $l4 [unit_pattern $f4] \
+set row4 [ota_row p $w4 $l4 [unit_pattern $f4 $l4] \
     {A {FOLDN TAIL top} B {FOLDP TAIL bottom}} {FOLDN TAIL FOLDP} $y4 TAIL]
-set row3 [ota_row p $w3 $l3 [string repeat A [unit_count $f3]] \
+set row3 [ota_row p $w3 $l3 [single_pattern $f3] \
     {A {TAIL VDD top}} {VDD TAIL} $y3]
-set row7 [ota_row n $w7 $l7 [unit_pattern $f7] \
+set row7 [ota_row n $w7 $l7 [unit_pattern $f7 $l7] \
     {A {FOLDN VSS top} B {FOLDP VSS top}} {FOLDN VSS FOLDP} $y7]
-set row6 [ota_row n $w6 $l6 [unit_pattern $f6] \
+set row6 [ota_row n $w6 $l6 [unit_pattern $f6 $l6] \
     {A {FOLDN VSS top} B {FOLDP VSS top}} {FOLDN VSS FOLDP} $y6]
-set row5 [ota_row n $w5 $l5 [unit_pattern $f5] \
+set row5 [ota_row n $w5 $l5 [unit_pattern $f5 $l5] \
     {A {OUTN FOLDN top} B {OUTP FOLDP top}} {OUTN FOLDN FOLDP OUTP} $y5]
-set row2 [ota_row p $w2 $l2 [unit_pattern $f2] \
+set row2 [ota_row p $w2 $l2 [unit_pattern $f2 $l2] \
     {A {OUTN SRCN top} B {OUTP SRCP top}} {OUTN SRCN SRCP OUTP} $y2]
-set row1 [ota_row p $w1 $l1 [unit_pattern $f1] \
+set row1 [ota_row p $w1 $l1 [unit_pattern $f1 $l1] \
     {A {SRCN VDD top} B {SRCP VDD top}} {SRCN VDD SRCP} $y1]
 
 proc half_width {row} {
@@ -972,6 +1094,11 @@ proc row_bottom {row} {
     return [expr {[dict get $row y] - [dict get $row w] / 2.0}]
 }
 
+# bias columns, outside the rows that they feed
+set x_vbp  [expr {-max([half_width $row1], [half_width $row3]) - 1.5}]
+set x_vbpc [expr {-[half_width $row2] - 1.5}]
+set x_vbnc [expr {$x_vbpc - 1.0}]
+
 #------------------------------------------------------------------------------
 # wells and ties
 #------------------------------------------------------------------------------
@@ -980,7 +1107,7 @@ set nwide [expr {max([half_width $row5], [half_width $row6], [half_width $row7])
 set twide [half_width $row3]
 set iwide [half_width $row4]
 
-set tail_tap      [expr {[row_top $row4] + 1.12}]
+set tail_tap      [expr {[row_top $row4] + 1.6}]         ;# clear of the virtual-ground gate line
 set vdd_tap_mid   [expr {[row_top $row3] + 1.3}]
 set vss_tap       [expr {[row_top $row3] + 3.1}]
 set vdd_tap_top   [expr {[row_top $row1] + 1.2}]
@@ -1007,20 +1134,20 @@ foreach row [list $row6 $row7] {
     }
 }
 
-vbar m4 $x_tail [strap $row4 TAIL] [strap $row3 TAIL] 1.0
+vbar m4 $x_tail [strap $row4 TAIL] [strap $row3 TAIL] 0.5
 via 3 $x_tail [strap $row4 TAIL]
 via 3 $x_tail [strap $row3 TAIL]
 stack 1 4 $x_tail $tail_tap
 
 foreach {side suffix} {-1 P 1 N} {
     set x [expr {$side * $x_fold}]
-    vbar m4 $x [strap $row4 FOLD$suffix] [strap $row5 FOLD$suffix] 1.0
+    vbar m4 $x [strap $row4 FOLD$suffix] [strap $row5 FOLD$suffix] 0.5
     foreach row [list $row4 $row7 $row6 $row5] {
         via 3 $x [strap $row FOLD$suffix]
     }
 
     set x [expr {$side * $x_src}]
-    vbar m4 $x [strap $row2 SRC$suffix] [strap $row1 SRC$suffix] 1.0
+    vbar m4 $x [strap $row2 SRC$suffix] [strap $row1 SRC$suffix] 0.5
     via 3 $x [strap $row2 SRC$suffix]
     via 3 $x [strap $row1 SRC$suffix]
 
@@ -1052,8 +1179,8 @@ gate_tap $row1 top $x_vbp
 gate_tap $row3 top $x_vbp
 gate_tap $row2 top $x_vbpc
 gate_tap $row5 top $x_vbnc
-gate_tap $row4 top $x_vg
-gate_tap $row4 bottom -$x_vg
+set vgp_gate [gate_drop $row4 top $x_vgp]
+set vgn_gate [gate_drop $row4 bottom $x_vgn]
 foreach side {-1 1} {
     gate_tap $row6 top [expr {$side * $x_vbn}]
     gate_tap $row7 top [expr {$side * $x_cmc}]
@@ -1065,19 +1192,17 @@ foreach side {-1 1} {
 foreach {side suffix} {-1 P 1 N} {
     set x [expr {$side * $x_out}]
     set bus [expr {$suffix eq "P" ? $outp_bus : $outn_bus}]
-    vbar m4 $x $bus [strap $row2 OUT$suffix] 1.0
+    vbar m4 $x $bus [strap $row2 OUT$suffix] 0.5
     via 3 $x [track $vg_band chan OUT$suffix]
     via 3 $x $bus
 }
 
-set vgn_gate [dict get $row4 gate_y bottom]
-set vgp_gate [dict get $row4 gate_y top]
-vbar m4 -$x_vg $vgn_bus $vgn_gate 0.4
-via 3 -$x_vg [track $vg_band chan VGN]
-stack 4 6 -$x_vg $vgn_bus
-vbar m4 $x_vg $vgp_bus $vgp_gate 0.4
-via 3 $x_vg [track $vg_band chan VGP]
-stack 4 6 $x_vg $vgp_bus
+foreach {net x bus gate} [list VGN $x_vgn $vgn_bus $vgn_gate VGP $x_vgp $vgp_bus $vgp_gate] {
+    vbar m4 $x $bus $gate 0.4
+    via 3 $x [track $vg_band chan $net]
+    via 4 $x $bus
+    tag $net m4 $x [expr {([track $vg_band chan $net] + $gate) / 2.0}]
+}
 
 foreach side {-1 1} {
     set x [expr {$side * $x_vbn}]

@@ -40,11 +40,19 @@ CLVAL   VALID 0 20f
 
 .option method=gear reltol=1e-4
 
+* The SR stages of the eight latches hold their last decision in
+* power-down. Started in power-down, the operating point of a perfectly
+* symmetric pair finds the metastable point and stays there, drawing tens
+* of uA that no real latch keeps, so each starts from a decided state.
+.ic v(xdut.y1)=0 v(xdut.th1)=0 v(xdut.th2)=0 v(xdut.th3)=0 v(xdut.th4)=0 v(xdut.th5)=0 v(xdut.th6)=0 v(xdut.th7)=0
++ v(xdut.y1b)=1 v(xdut.xq2.tb1)=1 v(xdut.xq2.tb2)=1 v(xdut.xq2.tb3)=1 v(xdut.xq2.tb4)=1 v(xdut.xq2.tb5)=1 v(xdut.xq2.tb6)=1 v(xdut.xq2.tb7)=1
+
 .control
 save i(vsup)
-tran 0.5n 625n
-* ten clock cycles, once the start-up charge has settled
-meas tran supply_avg avg i(vsup) from=340.9n to=625n
+* Second and third clock cycles. From decided latch states, every cycle
+* after the first lay within 1% of the others over 22 cycles at fast.
+tran 0.5n 113.64n
+meas tran supply_avg avg i(vsup) from=56.82n to=113.64n
 let idd_ua = -supply_avg*1e6
 echo "idd_ua = $&idd_ua"
 .endc

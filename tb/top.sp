@@ -45,6 +45,13 @@ CLD21   D2_1 0 20f
 CLD22   D2_2 0 20f
 CLVAL   VALID 0 20f
 
+* The SR stages of the eight latches hold their last decision in
+* power-down. Started in power-down, the operating point of a perfectly
+* symmetric pair finds the metastable point and stays there, drawing tens
+* of uA that no real latch keeps, so each starts from a decided state.
+.ic v(xdut.y1)=0 v(xdut.th1)=0 v(xdut.th2)=0 v(xdut.th3)=0 v(xdut.th4)=0 v(xdut.th5)=0 v(xdut.th6)=0 v(xdut.th7)=0
++ v(xdut.y1b)=1 v(xdut.xq2.tb1)=1 v(xdut.xq2.tb2)=1 v(xdut.xq2.tb3)=1 v(xdut.xq2.tb4)=1 v(xdut.xq2.tb5)=1 v(xdut.xq2.tb6)=1 v(xdut.xq2.tb7)=1
+
 * Looser than the block benches, because the whole circuit must run in CI.
 * A vntol of 1e-4 with a looser chgtol stopped the run with a timestep too
 * small, at the PD edge at slow and near 0.46 us at typical.
