@@ -117,7 +117,7 @@ LAYOUT_PNG := doc/kos_int1_layout.png
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT)/kos_int1.gds
+layout: $(LAYOUT)/kos_int1.gds $(LAYOUT)/kos_int1.pex.spice
 
 $(LAYOUT)/kos_int1.gds: layout/kos_int1.tcl
 	rm -rf $(LAYOUT)/magic
@@ -128,6 +128,14 @@ $(LAYOUT)/kos_int1.gds: layout/kos_int1.tcl
 	    $(LAYOUT)/magic/magic.log
 	test -s $(LAYOUT)/magic/kos_int1.gds
 	mv $(LAYOUT)/magic/kos_int1.gds $@
+
+# The benches simulate signoff's own Magic extraction with the fingers
+# of each MOS merged back into one device, which evaluates the model once
+# instead of once a finger (77 devices against 267).
+$(LAYOUT)/kos_int1.pex.spice: $(LAYOUT)/kos_int1.gds layout/merge_fingers.py signoff/kos_int1.toml \
+                            ip/kos_int1.spice ip/kos_ota.spice ip/kos_cmfb.spice ip/kos_bootswitch.spice
+	signoff extract signoff/kos_int1.toml kos_int1 -D merged= --to $(LAYOUT) --out build/signoff/kos_int1.extract
+	$(PYTHON) layout/merge_fingers.py $(LAYOUT)/kos_int1.spice $@
 
 layout-png: $(LAYOUT)/kos_int1.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$(LAYOUT_PNG)

@@ -7,16 +7,16 @@
 * ------------------------------------------------------------------
 * Enable retiming
 * ------------------------------------------------------------------
-* EN is sampled on the falling CLK edge, half a period away from the
-* rising edge that launches it, so the gate below changes only while
-* CLK is low and no phase is ever cut short on start-up. In power-down
-* the flop is held in reset and its clock is gated off, because the
-* clock current of a running flop counts in the power-down current. A
-* phase running when EN falls is cut short, which the integrator reset
+* EN passes a latch that is open only while CLK is low, so the gate
+* below changes only while CLK is low and no phase is ever cut short on
+* start-up. In power-down the latch is held in reset and its gate pin is
+* quiet, because a toggling latch clock counts in the power-down current.
+* A phase running when EN falls is cut short, which the integrator reset
 * that comes with power-down makes harmless.
 XenInv    en_n    EN                       VDD VSS sg13g2_inv_1          $ static in power-down
-XclkNor   clk_n   CLK en_n                 VDD VSS sg13g2_nor2_1         $ one flop clock pin, quiet while EN is low
-XenFlop   en_run  en_stop clk_n EN EN      VDD VSS sg13g2_dfrbp_1        $ smallest kit flop, reset while EN is low
+XclkNor   clk_n   CLK en_n                 VDD VSS sg13g2_nor2_1         $ latch gate, quiet while EN is low
+XenLatch  en_run  EN clk_n EN              VDD VSS sg13g2_dlhrq_1        $ 20 MOS against 34 for a reset flop
+XenStop   en_stop en_run                   VDD VSS sg13g2_inv_1          $ strobe hold while stopped
 XckNand   ck_n    CLK en_run               VDD VSS sg13g2_nand2_2        $ two NOR inputs and XckInv, short edges
 XckInv    ck      ck_n                     VDD VSS sg13g2_inv_2          $ matches ck_n edges
 
