@@ -3,7 +3,10 @@ kosmash ota: OTA gain in the stage-1 integrator from its virtual-ground residue
 * ota.sp   stage-1 OTA gain measured through kos_int1
 *------------------------------------------------------------------------------
 .include "$ROOT/ip/kos_bootswitch.spice"
-.option method=gear reltol=1e-4
+* The 10 Gohm node shunts let the operating point converge at slow, where
+* gmin and source stepping fail and the transient fallback leaves nodes
+* unsettled.
+.option method=gear reltol=1e-4 rshunt=1e10
 
 *==============================================================================
 * supplies, references and bias

@@ -3,7 +3,10 @@ kosmash settle: stage-1 integrator full-scale step
 * settle.sp   stage-1 integrator settling after a full-scale step
 *------------------------------------------------------------------------------
 .include "$ROOT/ip/kos_bootswitch.spice"
-.option method=gear reltol=1e-4
+* The 10 Gohm node shunts let the operating point converge at slow, where
+* gmin and source stepping fail and the transient fallback leaves nodes
+* unsettled.
+.option method=gear reltol=1e-4 rshunt=1e10
 
 *==============================================================================
 * supplies, references and bias
