@@ -156,3 +156,137 @@ Neither was simulated by the reviewers.
        sampled in-band noise as an estimate. The model must add it to its
        SNDR.
      - Noise bench (own row ``integrator_noise``). The model is pending.
+
+5. Review of the first cut
+==========================
+
+The first cut of every block was reviewed by reading its netlists and
+benches and by running its benches at typical, and 1.2 us of the top bench
+with ngspice's ``rusage all``. The following table lists the findings and
+what now covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - One transistor run of the whole modulator took 86 CPU-minutes at
+       typical and more than 105 at slow, six times its budget.
+     - serious
+     - ngspice lowers trtol to 1 for any XSPICE element, which placed 2.5
+       times the time points at every CLK edge. The top bench sets
+       ``xtrtol=7``. The latches, flash decode and clock generator lost
+       devices, and kos_int1's extraction is simulated with its fingers
+       merged.
+     - The CPU table of the README and CI's own wall time.
+       ``doc/failures/simulation_cost.md`` keeps the variants.
+   * - R11
+     - The flash thresholds were compressed by about 6% before any
+       mismatch, and the spread per latch was 4.5 mV.
+     - serious
+     - The strobe kick sagged the ladder taps, and a shared tail turned
+       the reference-to-input common-mode difference into a gain error.
+       Each input pair now has its own narrow tail and decides in weak
+       inversion, behind 15 kohm gate filters.
+     - Flash bench, 40 samples at slow (row ``flash_threshold``).
+   * - R12
+     - Stage 2 settled with a 29 MHz loop bandwidth under the flash, and
+       b/(a g1) - 1 reached 4.39% at slow.
+     - serious
+     - The Cc tap switches near mid-rail were off at slow and kept charge
+       from the previous cycle. They are bootstrapped. Stage 2 has its own
+       recycling folded-cascode OTA (kos_ota2), whose P2 loop bandwidth is
+       78 to 117 MHz, and a CMFB that shares in P2 (kos_cmfb2), so the
+       output common mode is set when the flash strobes.
+     - Transfer bench at every corner (row ``cancellation``), loaded with
+       kos_flash, and the planted fault
+       ``tests/faults/kos_int2_cb_unit.patch``.
+   * - R13
+     - Power-down current was 4.99 uA at fast against 5 uA.
+     - serious
+     - kos_digital stops its own clock with PD, so CLK toggles one gate
+       input in power-down. The latches leak less.
+     - Powerdown bench at fast, and the breakdown by block in the README.
+   * - R14
+     - The first integrator's last decade of settling at slow had a 2.7 ns
+       tail.
+     - serious
+     - The ladder ends recovered from the Cs1 kick with a 2.5 ns time
+       constant. Their decoupling went from 10 pF to 2.5 pF, and the bias
+       lines were made stiffer.
+     - Settle bench on the extracted kos_int1 (row
+       ``integrator_settle``).
+   * - R20
+     - The top post rejected a working slow run, because it checked the
+       reference span at power-down edges.
+     - minor
+     - The span is checked only at the edges that the figures use.
+     - ``tests/test_top_post.py`` (span of -0.6 mV before VALID), top
+       bench at slow.
+   * - R21
+     - The early-sample figure measured the wrap-around of a circular
+       band limit, not the start-up.
+     - serious
+     - A linear-phase FIR runs over the record from VALID, only where its
+       window lies inside the record.
+     - ``tests/test_track.py`` (a constant error gives equal early and rms
+       figures, a drift keeps its own value), top bench at slow.
+
+6. Review of the plan's changes
+===============================
+
+The move of the agreement rows into the top bench and the work orders that
+followed the first cut were reviewed by reading them against the budgets
+and the sign-off tool's manual. The following table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - At the first CPU limits one CI run summed to about 242
+       CPU-minutes, 121 minutes on 2 cores.
+     - serious
+     - Top at 20 CPU-minutes at every corner, transfer, powerdown and a
+       flash sample at 1 or less, faults on benches of a minute or less,
+       and a ceiling of 200 CPU-minutes.
+     - The CPU table of the README.
+   * - R16
+     - The model's parameter runs could not fit their budget with the
+       flash and transfer decks inside them.
+     - serious
+     - Short decks of each sample (bisection, a transfer of few cycles,
+       operating-point and AC decks).
+     - Pending, with the model.
+   * - R17
+     - The powerdown bench did not see the clock tree that the logic flow
+       adds on the ungated CLK.
+     - serious
+     - In power-down the ungated CLK now drives one NAND input in
+       kos_digital, which leaves room for a buffer. The bench must include
+       the routed netlist once the flow exists.
+     - Powerdown bench; the routed netlist is pending with the flow.
+   * - R18
+     - The OTA gain could not be an extracted figure, because the ota
+       bench instanced kos_ota alone.
+     - minor
+     - The ota bench takes the gain from the virtual-ground residue of
+       kos_int1 at the end of a long P2.
+     - Ota bench on the extracted kos_int1.
+   * - R19
+     - The noise figure read 6 dB high.
+     - minor
+     - The input referral moved to ``kosmash.noise``, scaled to the full
+       scale sine of Vr = VDD/2, and the row was tightened.
+     - ``tests/test_noise.py`` (kT/C of 200 fF at 27 C over OSR 16 is
+       -78.4 dBFS), noise bench at every corner.

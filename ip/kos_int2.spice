@@ -8,12 +8,12 @@
 *------------------------------------------------------------------------------
 * Amplifier and common-mode loop
 *------------------------------------------------------------------------------
-* Two OTAs in parallel, because the feedback factor is near 0.2 (Ca = 2 Ci2)
-* and each output carries the seven flash inputs. One OTA left the weights
-* 9% to 17% short of their values at the end of P2.
-XOTA1  VDD VSS VGP VGN OUTP OUTN CMC VBP VBPC VBNC VBN kos_ota
-XOTA2  VDD VSS VGP VGN OUTP OUTN CMC VBP VBPC VBNC VBN kos_ota
-XCMFB  VDD VSS OUTP OUTN VCMO VBN P2 P2B P1 P1B RST RSTB CMC kos_cmfb
+* The feedback factor is near 0.25 (Ca = 2 Ci2) and each output drives the
+* seven flash inputs, so the OTA has its own small input pair with recycled
+* current. The CMFB shares in P2, so the output CM is set when the flash
+* strobes.
+XOTA   VDD VSS VGP VGN OUTP OUTN CMC VBP VBPC VBNC VBN kos_ota2
+XCMFB  VDD VSS OUTP OUTN VCMO VREFP VREFN VBN P1 P1B P2 P2B RST RSTB CMC kos_cmfb2
 
 *------------------------------------------------------------------------------
 * Integrating capacitors, Ci2 = 4 units of 50 fF per side
@@ -32,9 +32,9 @@ XCIN4  OUTN VGP  cap_cmim w=5.72u l=5.72u
 *------------------------------------------------------------------------------
 * Ca = 8 units (a = 2), Cb = 1 unit and Cc = 1 unit switched between
 * complementary levels (b = c = 0.5). Separate unit instances keep the
-* ratios to one unit's mismatch. Cb is drawn 0.9% below a unit, because the
-* finite OTA gain leaves the stage-1 weight g1 0.7% to 0.9% low and the
-* cancellation needs b = a g1 for the weights as built.
+* ratios to one unit's mismatch. The cancellation needs b = a g1 with g1 as
+* built, and the drawn kos_int1 gives g1 = 0.2469 to 0.2472, so Cb is drawn
+* 1.0% below a unit. It must follow kos_int1 when g1 moves.
 XCAP1  AP  TOPP cap_cmim w=5.72u l=5.72u
 XCAP2  AP  TOPP cap_cmim w=5.72u l=5.72u
 XCAP3  AP  TOPP cap_cmim w=5.72u l=5.72u
@@ -51,8 +51,8 @@ XCAN5  AN  TOPN cap_cmim w=5.72u l=5.72u
 XCAN6  AN  TOPN cap_cmim w=5.72u l=5.72u
 XCAN7  AN  TOPN cap_cmim w=5.72u l=5.72u
 XCAN8  AN  TOPN cap_cmim w=5.72u l=5.72u
-XCBP   BP  TOPP cap_cmim w=5.695u l=5.695u                             $ 49.56 fF, b = 0.4957
-XCBN   BN  TOPN cap_cmim w=5.695u l=5.695u
+XCBP   BP  TOPP cap_cmim w=5.69u l=5.69u                               $ 1.0% below a unit, b/a = 0.2474
+XCBN   BN  TOPN cap_cmim w=5.69u l=5.69u
 XCCP   CP  TOPP cap_cmim w=5.72u l=5.72u
 XCCN   CN  TOPN cap_cmim w=5.72u l=5.72u
 

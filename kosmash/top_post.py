@@ -33,8 +33,10 @@ def per_edge(waves, vdd):
         return (sample(time, waves[name], settled) > vdd / 2).astype(int)
 
     # The ladder is off in power-down, so the span is checked only where
-    # the tracking figures use the input.
-    span = sample(time, waves["vrefp"] - waves["vrefn"], edges)
+    # the tracking figures use the input. Each phase change kicks the span
+    # by up to 3% for a few nanoseconds, and the DAC takes its charge at the
+    # settled level, so the span is read a tenth of a period before the edge.
+    span = sample(time, waves["vrefp"] - waves["vrefn"], edges - period / 10)
     difference = sample(time, waves["inp"] - waves["inn"], edges)
     x = np.full(len(edges), np.nan)
     np.divide(difference, span, out=x, where=span > 0)

@@ -130,8 +130,9 @@ def write(folder, doc, root=None):
               "every integrator branch is measured by ``tb/transfer.sp``. The bench prints the weights g1, a, b "
               "and c and the cancellation error b/(a g1) - 1 in percent (``cancel_err_pct``). This document "
               "gives their spread over fixed-seed mismatch samples at the slow corner (ss, 1.08 V, -40 C, "
-              "worst-case resistors and capacitors). Every figure is a schematic figure, and signoff reported "
-              f"the netlists as: {spread['netlist']}."),
+              "worst-case resistors and capacitors). The bench simulates the Magic extraction of kos_int1 "
+              "(wiring capacitance, fingers merged) and the schematic of every other block, which signoff "
+              f"reported as: {spread['netlist']}."),
         "",
         prose("This record serves to check the model's own per-sample parameter runs against later, and it is "
               "never a source of the model's parameters."),

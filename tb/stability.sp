@@ -4,6 +4,8 @@ kosmash stability: loop phase margins of both integrators in both phases
 *------------------------------------------------------------------------------
 .include "$ROOT/ip/kos_ota.spice"
 .include "$ROOT/ip/kos_cmfb.spice"
+.include "$ROOT/ip/kos_ota2.spice"
+.include "$ROOT/ip/kos_cmfb2.spice"
 .include "$ROOT/ip/kos_flash.spice"
 .option method=gear reltol=1e-4
 
@@ -31,9 +33,11 @@ RPH0B  ph0b   vdd   1k
 * their DC from VCMI and CMC its refresh level through 1 MH chokes.
 *
 * The latches are real instances in P2, where the strobe is low. In P1 they
-* have decided, so each latch input is its measured admittance in that state,
-* 10 kohm in series with 205 fF. The switches are resistors, because a
-* bootstrapped switch has no boosted gate at an operating point.
+* have decided, so each latch input is its measured admittance in that state.
+* A flash input is 15 kohm in series with 280 fF (ac on one decided kos_latch
+* from 10 to 50 MHz, within 10 fF at every corner). The switches are
+* resistors, because a bootstrapped switch has no boosted gate at an
+* operating point.
 
 *==============================================================================
 * stage 1, P2 integrate
@@ -103,9 +107,8 @@ RTANb  banx  0      500
 *==============================================================================
 * stage 2, P2 integrate
 *==============================================================================
-XOTAc1 vdd 0 cxp cxn cop con ccx vbp vbpc vbnc vbn kos_ota
-XOTAc2 vdd 0 cxp cxn cop con ccx vbp vbpc vbnc vbn kos_ota
-XCMFc  vdd 0 cop con vcmo vbn ph1 ph1b ph0 ph0b ph0 ph0b ccy kos_cmfb
+XOTAc  vdd 0 cxp cxn cop con ccx vbp vbpc vbnc vbn kos_ota2
+XCMFc  vdd 0 cop con vcmo vrefp vrefn vbn ph0 ph0b ph1 ph1b ph0 ph0b ccy kos_cmfb2
 
 VPPc   cxp   cyp   dc 0 ac 0
 VPNc   cxn   cyn   dc 0 ac 0 180
@@ -145,9 +148,8 @@ CWONc  con   0      30f                                        $ wire estimate
 *==============================================================================
 * stage 2, P1 hold
 *==============================================================================
-XOTAd1 vdd 0 dxp dxn dop don dcx vbp vbpc vbnc vbn kos_ota
-XOTAd2 vdd 0 dxp dxn dop don dcx vbp vbpc vbnc vbn kos_ota
-XCMFd  vdd 0 dop don vcmo vbn ph0 ph0b ph1 ph1b ph0 ph0b dcy kos_cmfb
+XOTAd  vdd 0 dxp dxn dop don dcx vbp vbpc vbnc vbn kos_ota2
+XCMFd  vdd 0 dop don vcmo vrefp vrefn vbn ph1 ph1b ph0 ph0b ph0 ph0b dcy kos_cmfb2
 
 VPPd   dxp   dyp   dc 0 ac 0
 VPNd   dxn   dyn   dc 0 ac 0 180
@@ -163,10 +165,10 @@ XCIPd  dyn   dop   cap_cmim w=11.5u l=11.5u                   $ Ci2, 200 fF
 XCINd  dyp   don   cap_cmim w=11.5u l=11.5u
 CWGPd  dyp   0      15f                                        $ wire estimate
 CWGNd  dyn   0      15f                                        $ wire estimate
-RLTPd  dop   dlp     1.43k                                      $ seven decided latch inputs
-CLTPd  dlp   0      1.435p
-RLTNd  don   dln     1.43k
-CLTNd  dln   0      1.435p
+RLTPd  dop   dlp     2.14k                                      $ seven decided latch inputs
+CLTPd  dlp   0      1.96p
+RLTNd  don   dln     2.14k
+CLTNd  dln   0      1.96p
 CWOPd  dop   0      30f                                        $ wire estimate
 CWONd  don   0      30f                                        $ wire estimate
 

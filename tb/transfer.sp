@@ -99,12 +99,19 @@ XINT2  VDD 0 V1P V1N VREFP VREFN T2 T6 T10 T14 T18 T22 T26 T30 VCMI VCMO
 XFL    VDD 0 O2P O2N T10 T12 T14 VCMO T18 T20 T22 STROBE
 +      TH1 TH2 TH3 TH4 TH5 TH6 TH7 FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7 kos_flash
 
+* The operating point leaves every SR output stage at its metastable point,
+* and the first strobe then finds latch 4 and the stage-1 latch exactly
+* balanced (both integrators in reset, references both VCMO). At fast the
+* run stopped there with a timestep too small, so each starts decided.
+.ic v(q1)=0 v(th1)=0 v(th2)=0 v(th3)=0 v(th4)=0 v(th5)=0 v(th6)=0 v(th7)=0
++ v(q1b)=1 v(xfl.tb1)=1 v(xfl.tb2)=1 v(xfl.tb3)=1 v(xfl.tb4)=1 v(xfl.tb5)=1 v(xfl.tb6)=1 v(xfl.tb7)=1
+
 *==============================================================================
 * measurement
 *==============================================================================
 .control
 save v(o1p) v(o1n) v(o2p) v(o2n) v(xp) v(xn) v(v1p) v(v1n) v(vrefp) v(vrefn)
-+    v(t2) v(t14) v(t18) v(t30)
++    v(t2) v(t14) v(t18) v(t30) v(vcmo)
 tran 1n 185n
 let t = 28.409091n
 let out1 = v(o1p) - v(o1n)
@@ -164,6 +171,20 @@ echo "a = $&a"
 echo "b = $&b"
 echo "c = $&c"
 echo "cancel_err_pct = $&cancel_err_pct"
+
+* stage-2 output CM against VCMO where P2 ends and the flash strobes
+let cm2 = 0.5*(v(o2p) + v(o2n)) - v(vcmo)
+let cm2_strobe_mv = 0
+let k = 2
+while k < 6
+  let ts = (k + 1)*t
+  meas tran sample find cm2 at=$&ts
+  if abs(sample) > abs(cm2_strobe_mv/1000)
+    let cm2_strobe_mv = 1000*sample
+  end
+  let k = k + 1
+end
+echo "cm2_strobe_mv = $&cm2_strobe_mv"
 .endc
 
 .end

@@ -14,7 +14,7 @@ STEPS = 16
 FLUSH = 100
 
 
-def write_top(folder, d1_inverted=False, drop=None, garble=False, ladder_off_until=0):
+def write_top(folder, d1_inverted=False, drop=None, garble=False, ladder_off_until=0, kick=0.0, span_scale=1.0):
     """A top.dat as the bench writes it, from the ideal cascade."""
     edges = FLUSH + 256 + 4
     x = tone(edges)
@@ -25,14 +25,16 @@ def write_top(folder, d1_inverted=False, drop=None, garble=False, ladder_off_unt
     edge = np.minimum(np.floor(time / PERIOD - 0.5).astype(int), edges - 1)
     clk = np.where((time / PERIOD) % 1 >= 0.5, VDD, 0.0)
     held = np.maximum(edge, 0)
+    after_edge = ((time / PERIOD) % 1 >= 0.5) & ((time / PERIOD) % 1 < 0.5 + 1.5 / STEPS)
+    half_span = VDD / 4 * span_scale * np.where(after_edge, 1 - kick, 1.0)
     diff = np.interp(time, (np.arange(edges) + 0.5) * PERIOD, x * vr)
     columns = {
         "time": time,
         "clk": clk,
         "inp": VDD / 2 + diff / 2,
         "inn": VDD / 2 - diff / 2,
-        "vrefp": np.where(held < ladder_off_until, VDD / 2 - 0.3e-3, 0.75 * VDD),
-        "vrefn": np.where(held < ladder_off_until, VDD / 2 + 0.3e-3, 0.25 * VDD),
+        "vrefp": np.where(held < ladder_off_until, VDD / 2 - 0.3e-3, VDD / 2 + half_span),
+        "vrefn": np.where(held < ladder_off_until, VDD / 2 + 0.3e-3, VDD / 2 - half_span),
         "valid": np.where(held >= FLUSH, VDD, 0.0),
         "d1": VDD * d1[held],
         "d2_0": VDD * (d2[held] & 1),
@@ -75,6 +77,23 @@ def test_ladder_off_before_valid(tmp_path, capsys):
 def test_ladder_off_after_valid(tmp_path):
     write_top(tmp_path, ladder_off_until=FLUSH + 5)
     assert top_post.main([str(tmp_path)]) == 1
+
+
+def test_kick_at_edges(tmp_path, capsys):
+    # the span dips by 5% just after every CLK edge and has settled before the next
+    write_top(tmp_path)
+    assert top_post.main([str(tmp_path)]) == 0
+    reference = figures(capsys)
+    write_top(tmp_path, kick=0.05)
+    assert top_post.main([str(tmp_path)]) == 0
+    assert figures(capsys) == reference
+
+
+def test_low_span(tmp_path, capsys):
+    # a span 5% low throughout is a real gain error
+    write_top(tmp_path, span_scale=0.95)
+    assert top_post.main([str(tmp_path)]) == 0
+    assert figures(capsys)["track_err_pct"] > 1.0
 
 
 def test_inverted_single_bit_code(tmp_path, capsys):

@@ -43,3 +43,26 @@ The bench loads stage 1 with its latch, the stage-2 Ca sampling branch and the 4
 | fast | 1003 | 257 | 5798 | 40 |
 
 The first-cut bench took 8216 points (1772 rejected), 28809 iterations and 131 s at slow, with a single latch as the stage-2 load.
+
+## 6. Recycling OTA and common-mode share in P2
+
+With two kos_ota in parallel and the drawn kos_int1, the transfer bench gave b/(a g1) - 1 of 0.25% at slow and 0.46% at typical, and the fast run stopped with a timestep too small. The weights a, b and c stayed about 9% short of 2, 0.5 and 0.5, and the stage-2 output common mode at the strobe depended on the CMFB's refresh in P1, while the flash decides at the end of P2. The latches are sensitive to their input common mode: a few millivolts of stage-2 output CM error move every threshold together.
+
+Stage 2 now has its own amplifier and CMFB:
+
+- kos_ota2 is a recycling folded cascode. Each input device is split in two, and NMOS mirrors of gain 3 return the current of one half to the opposite folding node, so the pair gives twice the transconductance of a plain folded cascode for the same tail current and input capacitance. One kos_ota2 replaces the two kos_ota, with the same tail width.
+- kos_cmfb2 shares its sense capacitors in P2, the integrating phase, so the output CM is set when the flash strobes. Its refresh level is the mean of VREFP and VREFN, taken through a PMOS from VREFP and an NMOS from VREFN, because VCMO is a mid-rail tap that the latches kick and a transmission gate at mid-rail is off at 1.08 V and slow.
+- Cb is drawn 1.0% below a unit (5.69 um square), because the drawn kos_int1 gives g1 = 0.2469 to 0.2472. At 5.685 um the 40-sample spread at slow (doc/transfer_spread.rst) had a mean of -0.25% and one sample at -0.57%, so Cb went up by one 5 nm step. At 5.69 um the mean is -0.07% and the worst of 40 samples -0.39%.
+- The transfer bench starts every latch decided (`.ic`). Its operating point left each latch at its metastable point, and at fast the first strobe found latch 4 and the stage-1 latch exactly balanced with both integrators in reset, where the run stopped.
+
+The following table gives the figures of `signoff sim signoff/kosmash.toml transfer --corner C -j 1` and `signoff sim signoff/kosmash.toml stability --corner C -j 1` on this version with the bias of kos_ota.md, section 6 (kos_int1 extracted, kos_int2 schematic). ugf_int2_p2 is the stage-2 loop's unity-gain frequency in P2, and cm2 the stage-2 output CM against VCMO at the strobes of the four measured cycles, the worst of them.
+
+| Corner | g1 | a | b | c | cancel_err_pct | cm2 at strobe | ugf_int2_p2 | pm_int2_p1 |
+|---|---|---|---|---|---|---|---|---|
+| slow | 0.2471 | 1.924 | 0.4752 | 0.4802 | -0.01 | -13.6 mV | 122 MHz | 65.8 deg |
+| typical | 0.2472 | 1.933 | 0.4776 | 0.4822 | -0.04 | +5.5 mV | 89 MHz | 66.8 deg |
+| fast | 0.2469 | 1.928 | 0.4762 | 0.4807 | +0.05 | +4.0 mV | 82 MHz | 66.9 deg |
+
+The weights a, b and c are now 3.3% to 5.0% short together. A common loss of the three acts like a lower flash gain, which the stage-2 loop corrects in band, and the cancellation depends only on b/(a g1). The stage-2 output CM is within 14 mV of VCMO at the strobe. The flash bench drives its latches at VCMO, so that error is not in its figure, but the top bench includes it.
+
+The transfer bench with the planted fault tests/faults/kos_int2_cb_unit.patch (both Cb drawn as plain units) gave 1.05% at slow, with the earlier bias.

@@ -17,11 +17,32 @@ Every variant below is 1.2 us of tb/top.sp at typical from power-down (about 42 
 | first cut, trtol forced to 1 by XSPICE | 22541 (6367) | 81234 | 851 s | 20.2 s |
 | first cut, `set xtrtol=7` | 9085 (2100) | 39392 | 268 s | 6.4 s |
 | first cut, `set xtrtol=7`, trapezoidal integration | stopped at 0.2 us with a timestep too small | | | |
+| present circuit (718 MOS), `set xtrtol=7` | 9425 (2219) | 40738 | 333 s | 7.9 s |
 
 The clock generator alone takes 165 accepted points a cycle, about the same as the whole macro, because each CLK edge starts a chain of about ten kit gates whose edges the step must follow. The points of the whole macro are set by that chain, and the CPU of each point by the number of MOS (load time is 85% of the analysis time).
 
-## 3. Power-down current and the synchroniser clock
+The present circuit has fewer MOS than the first cut (718 against 743), but stage 2 now carries 15 bootstrapped switches and kos_ota2, and its iterations cost 8.2 ms against 6.8 ms. Its row was run on 2026-12-21 from a copy of the tree with `tran` cut to 1.2 us and `rusage all` added.
 
-The powerdown bench gave 4.99 uA at fast against 5 uA. A split of the supply current by block (tb/supply_split.py on the powerdown run at fast) gave 2.31 uA in kos_digital and 1.39 uA in the CLK input buffer. kos_digital alone at fast with PD high drew 0.47 uA with CLK stopped and 2.29 uA with CLK running, so 1.8 uA was the clock of the two synchroniser flops and the clock gate, which CLK drove even in power-down.
+## 3. Variants that were not kept
 
-kos_digital now stops its own clock with PD in a kit NAND2 with an inverted input, followed by an inverter, so in power-down CLK toggles one gate input and nothing else. kos_digital then drew 0.48 uA at fast with CLK running.
+The following changes were each measured on the 1.2 us record at typical and compared by CPU time only, because none of them was kept.
+
+| Change | Effect |
+|---|---|
+| `set xtrtol=10` | 6% less CPU |
+| `set xtrtol=15` | stopped with a timestep too small |
+| `.option chgtol=3e-14` | 28% less CPU at typical, but the slow corner stopped with a timestep too small |
+| `.option tmax=5n` | stopped with a timestep too small |
+| larger itl4, lower maxord, device bypass | no change |
+
+## 4. Devices
+
+The cost of a time point follows the number of MOS, because the PSP model costs about 4.4 us an evaluation and an rppd about 0.7 us. These device changes were made for their own blocks and lower the count:
+
+- Each latch draws its SR stage from its own transistors instead of six kit cells (37 to 26 MOS a latch), and the flash decode is six NOR2 gates and two inverters.
+- The clock generator's enable flop became a kit latch with reset and an inverter (12 MOS fewer).
+- Signoff's Magic extraction splits kos_int1 into 267 fingers, and `layout/merge_fingers.py` merges parallel fingers back into 77 devices before the benches simulate it. The settle bench at slow gave 10.76 ns on the split netlist and 10.60 ns on the merged one.
+
+## 5. Where it stands
+
+A whole top run (8.27 us, 290 clock cycles) takes 34 to 35 CPU-minutes at each corner, against a target of 20. The top bench therefore sets the wall time of CI. The record is not shortened, because the tracking figure needs 256 samples after VALID and the band-limiting filter 97 more.

@@ -1,0 +1,33 @@
+# Run history
+
+## 1. First cut, whole sign-off run of 2026-12-20
+
+The first whole sign-off run (`.ci/run` in a clean clone, commit e316017) judged the first-cut transistors. Every figure is from the schematic, with junction areas and estimated wire loads. The top bench of that run drove the tone at -12 dBFS (VDD/16 per side) by a bench error, so the figures marked * are at -12 dBFS. The slow top run did not finish within the 100 minutes of its bench. The following table gives its figures.
+
+| Row (limit) | Typical | Slow | Fast |
+|---|---|---|---|
+| top.track_err_pct (2% FS) | 0.13* | not run to the end | 0.40* |
+| top.early_err_pct (2% FS, own row) | 0.29* | not run to the end | 1.45* |
+| top.wake_ns (1000 ns) | 610 | not run to the end | 610 |
+| top.power_mw (6.5 mW, typical) | 1.71* | | |
+| powerdown.idd_ua (5 uA, fast) | | | 4.99 |
+| settle.settle_ns (12 ns, slow) | | 12.99 | |
+| flash.threshold_err_lsb, 40 samples (0.25 LSB, slow) | | 0.34 | |
+| ladder.settle_ns (12 ns) | 8.33 | 10.13 | 6.86 |
+| stability.pm_deg (60 deg) | 69.1 | 74.2 | 66.1 |
+| stability.cm_pm_deg (45 deg) | 92.1 | 110.6 | 96.4 |
+| transfer.cancel_err_pct (0.5%, own row) | 0.44 | 4.39 | 0.63 |
+| noise.noise_dbfs (own row) | -67.3 | -68.0 | -66.9 |
+| ota.dc_gain_db (60 dB, stretch) | 50.9 | 51.9 | 49.3 |
+
+The noise figures of that run read 6 dB high, because the bench divided by the rms of a -6 dBFS sine instead of the full-scale sine. The slow stability figures of that run were later found to come from a wrong operating point of the bench (a floating Ca node), and are not valid.
+
+A later run of the corrected -6 dBFS top bench at typical, stopped at 2.2 us (55 samples after VALID), gave a wake-up of 610 ns and 1.71 mW, used every code of D2 and showed no overload. A whole run of the same bench at slow, without a time limit, took 106 CPU-minutes and converted (wake-up 610 ns, 1.29 mW), but its post stopped on the reference span of a power-down edge. With that check passed by hand it gave 0.82% and 3.38% FS for the tracking and early figures.
+
+The top bench took about 86 CPU-minutes at typical and at fast, and the whole CI run 100 minutes of wall time on 8 cores.
+
+## 2. Corners closed, kos_int1 drawn, CI run of commit d8fb7ab
+
+That CI run (`.ci/run` in a clean clone, 2467 s of wall time on 8 cores) ran the extracted kos_int1 (DRC and LVS passed, area 23541 um2, integrator_settle 10.60 ns at slow) and the modulator with stage 2 still on two kos_ota in parallel. Its sign-off failed only because the rows track, wake, early_tracking, integrator_settle and flash_threshold were met at every corner they name while they still stood in `signoff/pending`. cancellation stayed in `signoff/pending`. Only the verdict lines of that run were kept, not its figures.
+
+Before that run, a top run at typical on the same circuit (`signoff sim signoff/kosmash.toml top --corner typical -j 1`, one thread, with other runs on the machine) took 1975 CPU-seconds and gave 0.356% FS tracking error, 0.938% FS early error, a wake-up of 610 ns, 2.54 mW, 20.8 mV output CM error and 11.6 mV virtual-ground CM error at VALID (kos_int1 extracted, the rest schematic).
