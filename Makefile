@@ -48,7 +48,7 @@ TOP_RUN := build/signoff/kosmash.sim.top/spec/top/typical
 convert: all
 	signoff sim signoff/kosmash.toml top --corner typical
 	$(PYTHON) -m kosmash.top_post $(TOP_RUN)
-	$(PYTHON) -m kosmash.plot_top $(TOP_RUN) doc/top_typical.png "schematic, typical, signoff sim top"
+	$(PYTHON) -m kosmash.plot_top $(TOP_RUN) doc/top_typical.png "typical, kos_int1 extracted, make convert"
 
 # ------------------------------------------------------------------
 # Co-simulation image

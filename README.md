@@ -31,50 +31,114 @@ with g1 = 0.25, a = 2, b = 0.5, c = 0.5, k = 2 and d = 1, following the cancella
 
 ## 3. Set-up and use
 
-The project needs the machine's EDA image: ngspice 45 with XSPICE (d_cosim and its ivlng library), Icarus Verilog 13, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The Python packages are in `requirements.txt`.
+The project needs the machine's EDA image: ngspice 45 with XSPICE (d_cosim and its ivlng library), Icarus Verilog 13, Yosys with read_slang, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The Python packages are in `requirements.txt`.
 
-The main job converts a -6 dBFS tone at the typical corner from power-down, prints the figures of the top testbench and plots the input against the cancelled output in `doc/top_typical.png`. It takes about 90 minutes on one core:
+The main job builds the logic and the layout of kos_int1, converts a -6 dBFS tone at the typical corner from power-down, prints the figures of the top testbench and plots the input against the cancelled output in `doc/top_typical.png`. It takes about 40 minutes on one core:
 
     make convert
 
-The tests run the unit tests of the Python code and then the whole sign-off, which takes about 105 minutes on 8 cores:
+The tests run the unit tests of the Python code and then the whole sign-off of both configurations, `signoff/kos_int1.toml` (the drawn first integrator) and `signoff/kosmash.toml` (the modulator). They take about 45 minutes on 8 cores:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds the logic from source, runs `make test` and prints `signoff/pending`.
+CI runs `.ci/run`, which installs the Python packages, builds the logic and the layout from source, runs `make test` and prints `signoff/pending`. Two more targets run outside CI and rewrite their records in `doc/`: `make crossings` runs every block bench at the crossings of supply, temperature and passives (`doc/crossings.rst`), and `make transfer-spread` runs the transfer bench over 40 mismatch samples at slow (`doc/transfer_spread.rst`).
 
 ## 4. Results
 
-The following table gives the figures of one whole sign-off run (`.ci/run` in a clean clone, 2026-12-20). Every figure is from the schematic, with junction areas and estimated wire loads, because no block is drawn yet and the real-number model is not built. Rows that are not met stand in `signoff/pending` with their reason.
+The following table gives the figures of the CI run of commit 1812fd5 (`.ci/run` in a clean clone with an empty HOME, 2026-12-21, 43 minutes on 8 cores). The top, powerdown, transfer, settle and ota benches simulate kos_int1 as extracted from its layout (signoff's Magic extraction with wiring capacitance, parallel fingers merged) and every other block as its schematic with junction areas and wire estimates, and kos_digital co-simulated from its RTL. The stability, noise, flash and ladder benches simulate schematics only. Rows that are not met or not built stand in `signoff/pending`.
 
-In that run the top bench drove the tone at half the intended amplitude (-12 dBFS), so the figures marked * are at -12 dBFS. The bench now drives -6 dBFS, and that version has not yet been run to the end. A run of it at typical stopped at 2.2 us (`signoff sim`, 55 samples after VALID) gave a wake-up of 610 ns, 1.71 mW, used every code of D2 and showed no overload, but its record is too short for the tracking figures. The top run at slow did not finish within the 100 minutes of its bench.
+| Row (limit) | Typical | Slow | Fast | kos_int1 | Status |
+|---|---|---|---|---|---|
+| top.track_err_pct, tracking error, -6 dBFS tone (2% FS) | 0.133 | 0.188 | 0.159 | extracted | met |
+| top.early_err_pct, first 32 samples (2% FS, own row) | 0.357 | 0.677 | 0.210 | extracted | met |
+| top.wake_ns, PD release to VALID (1000 ns) | 609.8 | 609.9 | 609.8 | extracted | met |
+| top.power_mw, converting (6.5 mW at typical) | 2.95 | 2.27 | 3.70 | extracted | met |
+| top.vcm_out_mv, output CM error at VALID | 11.9 | 27.7 | 23.8 | extracted | printed |
+| top.vcm_in_mv, virtual-ground CM error at VALID | 23.4 | 38.8 | 26.9 | extracted | printed |
+| powerdown.idd_ua (5 uA at fast) | | | 2.41 | extracted | met |
+| settle.settle_ns, first integrator (12 ns at slow) | | 10.45 | | extracted | met |
+| flash.threshold_err_lsb, worst of 40 mismatch samples (0.25 LSB at slow) | | 0.092 | | none | met |
+| ladder.settle_ns (12 ns) | 3.49 | 4.55 | 2.80 | none | met |
+| stability.pm_deg (60 deg) | 66.8 | 65.8 | 66.9 | schematic | met |
+| stability.cm_pm_deg (45 deg) | 97.0 | 98.4 | 95.7 | schematic | met |
+| transfer.cancel_err_pct, b/(a g1) - 1 (0.5%, own row) | -0.036 | -0.012 | +0.045 | extracted | met |
+| noise.noise_dbfs, estimate from .noise (-73 dBFS, own row) | -73.81 | -74.43 | -73.49 | schematic | met |
+| ota.dc_gain_db, through kos_int1 (60 dB, stretch) | 50.3 | 51.2 | 49.9 | extracted | stretch, not met |
 
-| Row (limit) | Typical | Slow | Fast | Status |
-|---|---|---|---|---|
-| top.track_err_pct, tracking error (2% FS) | 0.13* | not run to the end | 0.40* | met at typical and fast |
-| top.early_err_pct, first 32 samples (2% FS, own row) | 0.29* | not run to the end | 1.45* | met at typical and fast |
-| top.wake_ns, PD release to VALID (1000 ns) | 610 | not run to the end | 610 | met at typical and fast |
-| top.power_mw, converting (6.5 mW, typical) | 1.71* | | | met |
-| top.vcm_out_mv, output CM error at VALID | 15.3 |  | 16.7 | printed |
-| top.vcm_in_mv, virtual-ground CM error at VALID | 48.5 |  | 74.3 | printed |
-| powerdown.idd_ua (5 uA, fast) | | | 4.99 | met |
-| settle.settle_ns, first integrator (12 ns, slow) | | 12.99 | | not met |
-| flash.threshold_err_lsb, 40 mismatch samples (0.25 LSB, slow) | | 0.34 (median 0.26) | | not met |
-| ladder.settle_ns (12 ns) | 8.33 | 10.13 | 6.86 | met |
-| stability.pm_deg (60 deg) | 69.1 | 74.2 | 66.1 | met |
-| stability.cm_pm_deg (45 deg) | 92.1 | 110.6 | 96.4 | met |
-| transfer.cancel_err_pct, b/(a g1) - 1 (0.5%, own row) | 0.44 | 4.39 | 0.63 | met at typical only |
-| noise.noise_dbfs, estimate from .noise (-66 dBFS, own row) | -67.3 | -68.0 | -66.9 | met |
-| ota.dc_gain_db (60 dB, stretch) | 50.9 | 51.9 | 49.3 | stretch, not met |
+The rows of the real-number model (sndr_peak, model_gain and the two in-band error powers), of the sequencer bench and of the logic's flow are not built yet. A single folded cascode does not reach the 60 dB stretch row at these supplies (doc/failures/kos_ota.md).
 
-The transfer bench gives the branch weights of both integrators. At typical they are g1 = 0.2486, a = 1.969, b = 0.4915 and c = 0.4910, against 0.25, 2, 0.5 and 0.5. At slow the weight a falls to 1.894 while b and c hold, which is the Ca branch that the design review singled out (R3). The top bench at typical converted the tone as shown below (schematic, the same sign-off run, tone at -12 dBFS). `make convert` makes the same plot from a new run.
+The first integrator is drawn in `layout/kos_int1.tcl` and signed off on its own by `signoff/kos_int1.toml`. The following table gives the figures of the same CI run.
+
+| Check | Figure |
+|---|---|
+| DRC | no violation |
+| LVS | 92 devices and 26 ports match |
+| Extracted wiring | 1061 fF, no resistors |
+| integrator_settle at slow, extracted (12 ns) | 10.45 ns |
+| Area (bounding box) | 23541 um2 |
+
+![Layout of kos_int1](doc/kos_int1_layout.png)
+
+The following table gives the planted faults, each a patch applied to a copy of the project, and what caught them in the same CI run.
+
+| Fault | Caught by |
+|---|---|
+| `tests/faults/kos_int1_ci_column.patch`, one Ci unit of the kos_int1 array entered on the wrong half | LVS of kos_int1, OUTP and OUTN shorted |
+| `tests/faults/kos_int2_cb_unit.patch`, both Cb of kos_int2 drawn as plain units | cancellation at every corner, 1.02%, 1.03% and 1.10% at slow, typical and fast |
+
+The following table gives the supply current by block while converting at typical, from `python3 tb/supply_split.py`, which reran the deck of the typical top run of the same CI run to 1200 ns with a supply probe on each block, averaged from 640 ns to 1200 ns. kos_digital is co-simulated as RTL, so its own current is not in the figure.
+
+| Block | Current, uA | Power, mW |
+|---|---|---|
+| kos_int2 | 1011 | 1.21 |
+| kos_ladder | 759 | 0.91 |
+| kos_int1 | 359 | 0.43 |
+| kos_bias | 143 | 0.17 |
+| kos_flash | 114 | 0.14 |
+| kos_clockgen | 54 | 0.07 |
+| kos_latch (stage 1) | 17 | 0.02 |
+| output and control buffers, CLK input buffer | 2.3 | 0.003 |
+| whole macro at the supply pin | 2459 | 2.95 |
+
+The following table gives the supply current by block in power-down at fast (1.32 V, 85 C), from `python3 tb/supply_split.py`, which reran the deck of the powerdown run of the same CI run with a supply probe on each block, averaged over its second and third clock cycles. Here kos_digital is its kit-cell netlist. The block probes add up to 2.45 uA against 2.41 uA at the supply pin.
+
+| Block | Current, uA |
+|---|---|
+| CLK input buffer | 0.89 |
+| kos_digital | 0.48 |
+| kos_clockgen | 0.47 |
+| kos_int2 | 0.15 |
+| kos_ladder | 0.13 |
+| output and control buffers | 0.13 |
+| kos_flash | 0.10 |
+| kos_int1 | 0.05 |
+| kos_bias | 0.03 |
+| kos_latch (stage 1) | 0.01 |
+
+The top bench at typical converted the tone as shown below (the same CI run). `make convert` makes the same plot from a new run.
 
 ![Input and cancelled output at typical](doc/top_typical.png)
 
-CPU time is one ngspice thread a run. The top bench took about 86 CPU-minutes at typical and at fast in this run, against a budget of 15, and the whole CI run took 100 minutes of wall time on 8 cores, against an aim of 30. The slow top run was stopped at the bench's time limit. The top bench is the whole macro in PSP transistors (739 MOS, 98 rppd, 93 cap_cmim) over 290 clock cycles, and its time goes into device evaluation at about 460 time points a clock cycle. Looser charge and voltage tolerances halved its iterations but stopped the run with a timestep too small, so they are not used (doc/failures/top_bench.md).
+The block benches were also run outside CI at the crossings of supply, temperature and passives (`doc/crossings.rst`). There the settling of kos_int1 reaches 12.75 ns at ss, 85 C, 1.08 V, and the noise estimate -71.8 and -72.5 dBFS at 85 C and 1.08 V. Both are listed in `signoff/pending`. Over 40 mismatch samples at slow the cancellation error stays within -0.39% and +0.28% (`doc/transfer_spread.rst`). Earlier runs are in `doc/run_history.md`.
 
+## 5. Simulation cost
 
-## 5. Files
+CPU time is one ngspice thread a run. The following table gives the time of every run of the CI run of commit 1812fd5, from the time stamps of each run's deck and log (8 cores, at most 8 runs at a time).
+
+| Bench | Runs | CPU a run | CPU-minutes |
+|---|---|---|---|
+| top | 3 | 39.5 to 41.1 min | 120.4 |
+| flash, 40 mismatch samples at slow | 40 | 42 s (54 s at most) | 28.3 |
+| transfer | 3 | 58 s at most | 2.8 |
+| powerdown | 1 | 37 s | 0.6 |
+| stability, ota, ladder, noise, settle | 13 | 13 s at most | 1.3 |
+| kos_int1 configuration (extraction, DRC, LVS, settle, layout fault) | 1 | | 0.5 |
+| circuit fault (transfer at every corner) | 3 | 64 s at most | 3.0 |
+| total | | | 156.9 |
+
+The top bench costs about twice its target of 20 CPU-minutes a corner, and it sets the wall time of CI. Its time goes into PSP evaluation of 718 MOS at about 170 accepted time points a clock cycle. The plan adds about 50 CPU-minutes for the model and 15 for the sequencer, flow and builds, which would take the sum to about 220 CPU-minutes, over the 200 that a machine with 2 cores allows, unless the top bench gets cheaper (`doc/failures/simulation_cost.md`).
+
+## 6. Files
 
 The following table lists where each part of the design is kept.
 
@@ -82,8 +146,9 @@ The following table lists where each part of the design is kept.
 |---|---|
 | `ip/` | one SPICE subcircuit for each block, and `kos_modulator.spice`, the macro |
 | `rtl/` | `kos_digital.sv` and the script that turns its Yosys netlist into SPICE |
-| `tb/` | ngspice testbenches, and the d_cosim view of kos_digital |
-| `kosmash/` | cancellation filter, tracking measurement and plot (Python) |
-| `tests/` | unit tests of the Python code |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and notes on design failures |
+| `layout/` | the Magic Tcl script of kos_int1, the finger merge of its extraction and the layout plot |
+| `tb/` | ngspice testbenches, the d_cosim view of kos_digital and the configurations of the runs outside CI |
+| `kosmash/` | cancellation filter, tracking, noise and run records (Python) |
+| `tests/` | unit tests of the Python code, and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, failure notes, run history, crossings and transfer spread |

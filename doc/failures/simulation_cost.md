@@ -45,4 +45,4 @@ The cost of a time point follows the number of MOS, because the PSP model costs 
 
 ## 5. Where it stands
 
-A whole top run (8.27 us, 290 clock cycles) takes 34 to 35 CPU-minutes at each corner, against a target of 20. The top bench therefore sets the wall time of CI. The record is not shortened, because the tracking figure needs 256 samples after VALID and the band-limiting filter 97 more.
+A whole top run (8.27 us, 290 clock cycles) took 39.5 to 41.1 CPU-minutes at the three corners in the CI run of commit 1812fd5, and 34 to 35 in runs of the same deck with `signoff sim` before it, against a target of 20. The top bench therefore sets the wall time of CI. The record is not shortened, because the tracking figure needs 256 samples after VALID and the band-limiting filter 97 more.
