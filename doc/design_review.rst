@@ -160,10 +160,10 @@ Neither was simulated by the reviewers.
 5. Review of the first cut
 ==========================
 
-The first cut of every block was reviewed by reading its netlists and
-benches and by running its benches at typical, and 1.2 us of the top bench
-with ngspice's ``rusage all``. The following table lists the findings and
-what now covers each one.
+The findings below are those of the kosmash plan review, section 3 (review
+of the first cut), which read the netlists and benches of the first cut and
+ran its benches at typical. The following table lists them with what now
+covers each one.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,7 @@ what now covers each one.
      - The Cc tap switches near mid-rail were off at slow and kept charge
        from the previous cycle. They are bootstrapped. Stage 2 has its own
        recycling folded-cascode OTA (kos_ota2), whose P2 loop bandwidth is
-       78 to 117 MHz, and a CMFB that shares in P2 (kos_cmfb2), so the
+       82 to 122 MHz, and a CMFB that shares in P2 (kos_cmfb2), so the
        output common mode is set when the flash strobes.
      - Transfer bench at every corner (row ``cancellation``), loaded with
        kos_flash, and the planted fault
@@ -210,7 +210,7 @@ what now covers each one.
      - Power-down current was 4.99 uA at fast against 5 uA.
      - serious
      - kos_digital stops its own clock with PD, so CLK toggles one gate
-       input in power-down. The latches leak less.
+       input in power-down.
      - Powerdown bench at fast, and the breakdown by block in the README.
    * - R14
      - The first integrator's last decade of settling at slow had a 2.7 ns
@@ -240,9 +240,10 @@ what now covers each one.
 6. Review of the plan's changes
 ===============================
 
-The move of the agreement rows into the top bench and the work orders that
-followed the first cut were reviewed by reading them against the budgets
-and the sign-off tool's manual. The following table lists the findings.
+The findings below are those of the kosmash plan review, section 4 (review
+of the plan's changes), which read the move of the agreement rows into the
+top bench against the budgets and the sign-off tool's manual. The following
+table lists them.
 
 .. list-table::
    :header-rows: 1

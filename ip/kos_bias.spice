@@ -13,7 +13,7 @@ XC1    VBN   VSS              cap_cmim w=36u l=36u                              
 * switch, because the stack leaks far less than one long NMOS with VDD across.
 XMB1   VBP   VBN   NS1   VSS  sg13_lv_nmos w=4u   l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ 10 uA
 XMS5   NS1   EN    VSS   VSS  sg13_lv_nmos w=16u  l=0.13u ng=2 as=5.44p  ad=5.44p  ps=33.36u pd=33.36u  $ under 1 mV drop, so the mirror holds its ratio
-XMB2   VBP   VBP   VDD   VDD  sg13_lv_pmos w=9.5u l=1u    ng=2 as=3.23p  ad=3.23p  ps=20.36u pd=20.36u  $ unit of the OTA tail and sources, 5 % narrow so the sinks balance near CMC = VBN at 85 C
+XMB2   VBP   VBP   VDD   VDD  sg13_lv_pmos w=9.5u l=1u    ng=2 as=3.23p  ad=3.23p  ps=20.36u pd=20.36u  $ 5 % under the 10 um unit of the OTA tails and sources, so the sinks balance near CMC = VBN at 85 C
 
 * NMOS cascode gate
 * VBNC rises only 15 mV from -40 C to 85 C, so the folding nodes follow the

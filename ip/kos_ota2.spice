@@ -29,7 +29,7 @@ XM5    FOLDN CMC   VSS   VSS   sg13_lv_nmos w=64u  l=1u   ng=16 as=21.76p ad=21.
 XM6    FOLDP CMC   VSS   VSS   sg13_lv_nmos w=64u  l=1u   ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ matches XM5
 
 * NMOS cascodes
-XM7    OUTN  VBNC  FOLDN VSS   sg13_lv_nmos w=110u l=1u   ng=22 as=37.4p  ad=37.4p  ps=234.96u pd=234.96u $ kos_ota current density, folding nodes near 0.23 V
+XM7    OUTN  VBNC  FOLDN VSS   sg13_lv_nmos w=110u l=1u   ng=22 as=37.4p  ad=37.4p  ps=234.96u pd=234.96u $ kos_ota current density
 XM8    OUTP  VBNC  FOLDP VSS   sg13_lv_nmos w=110u l=1u   ng=22 as=37.4p  ad=37.4p  ps=234.96u pd=234.96u $ matches XM7
 
 * PMOS cascodes and sources

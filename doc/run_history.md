@@ -28,7 +28,7 @@ The top bench took about 86 CPU-minutes at typical and at fast, and the whole CI
 
 ## 2. Corners closed, kos_int1 drawn, CI run of commit d8fb7ab
 
-That CI run (`.ci/run` in a clean clone, 2467 s of wall time on 8 cores) ran the extracted kos_int1 (DRC and LVS passed, area 23541 um2, integrator_settle 10.60 ns at slow) and the modulator with stage 2 still on two kos_ota in parallel. Its sign-off failed only because the rows track, wake, early_tracking, integrator_settle and flash_threshold were met at every corner they name while they still stood in `signoff/pending`. cancellation stayed in `signoff/pending`. Only the verdict lines of that run were kept, not its figures.
+That CI run (`.ci/run` in a clean clone, 2467 s of wall time on 8 cores) ran the extracted kos_int1 (DRC, LVS and integrator_settle passed, area 23541 um2) and the modulator with stage 2 still on two kos_ota in parallel. Its sign-off failed only because the rows track, wake, early_tracking, integrator_settle and flash_threshold were met at every corner they name while they still stood in `signoff/pending`. cancellation stayed in `signoff/pending`. Only the verdict lines of that run were kept, not its figures.
 
 Before that run, a top run at typical on the same circuit (`signoff sim signoff/kosmash.toml top --corner typical -j 1`, one thread, with other runs on the machine) took 1975 CPU-seconds and gave 0.356% FS tracking error, 0.938% FS early error, a wake-up of 610 ns, 2.54 mW, 20.8 mV output CM error and 11.6 mV virtual-ground CM error at VALID (kos_int1 extracted, the rest schematic).
 

@@ -21,11 +21,11 @@ Every variant below is 1.2 us of tb/top.sp at typical from power-down (about 42 
 
 The clock generator alone takes 165 accepted points a cycle, about the same as the whole macro, because each CLK edge starts a chain of about ten kit gates whose edges the step must follow. The points of the whole macro are set by that chain, and the CPU of each point by the number of MOS (load time is 85% of the analysis time).
 
-The present circuit has fewer MOS than the first cut (718 against 743), but stage 2 now carries 15 bootstrapped switches and kos_ota2, and its iterations cost 8.2 ms against 6.8 ms. Its row was run on 2026-12-21 from a copy of the tree with `tran` cut to 1.2 us and `rusage all` added.
+The present circuit has fewer MOS than the first cut (718 against 743), but stage 2 now carries 15 bootstrapped switches and kos_ota2, and its iterations cost 8.2 ms against 6.8 ms. Its row was run on 2026-12-21 from a copy of the tree with `tran` cut to 1.2 us and `rusage all` added, before the bias change of kos_ota.md, section 6.
 
 ## 3. Variants that were not kept
 
-The following changes were each measured on the 1.2 us record at typical and compared by CPU time only, because none of them was kept.
+The following changes were each measured on the 1.2 us record and compared by CPU time only, because none of them was kept.
 
 | Change | Effect |
 |---|---|
@@ -33,7 +33,7 @@ The following changes were each measured on the 1.2 us record at typical and com
 | `set xtrtol=15` | stopped with a timestep too small |
 | `.option chgtol=3e-14` | 28% less CPU at typical, but the slow corner stopped with a timestep too small |
 | `.option tmax=5n` | stopped with a timestep too small |
-| larger itl4, lower maxord, device bypass | no change |
+| the itl4, maxord and bypass options | no change |
 
 ## 4. Devices
 
