@@ -21,9 +21,9 @@ KIT_CELLS := sg13g2_lgcp_1 sg13g2_nand2b_1 sg13g2_inv_1
 # abc fails with a long TMPDIR
 YOSYS_ENV := TMPDIR=/tmp
 
-.PHONY: all rtl netlist test convert clean
+.PHONY: all rtl test convert clean
 
-all: rtl netlist layout
+all: rtl layout flow
 
 # ------------------------------------------------------------------
 # Test and sign-off
@@ -46,8 +46,7 @@ test: all
 TOP_RUN := build/signoff/kosmash.sim.top/spec/top/typical
 
 convert: all
-	signoff sim signoff/kosmash.toml top --corner typical
-	$(PYTHON) -m kosmash.top_post $(TOP_RUN)
+	signoff sim signoff/kosmash.toml top --corner typical -j 1
 	$(PYTHON) -m kosmash.plot_top $(TOP_RUN) doc/top_typical.png "typical, kos_int1 extracted, make convert"
 
 # ------------------------------------------------------------------
@@ -70,38 +69,48 @@ $(BUILD)/kit_cells.v: $(KIT_V) Makefile | $(BUILD)
 $(BUILD)/kos_digital.vvp: $(RTL) $(COSIM_TOP) $(BUILD)/kit_cells.v $(KIT_UDP)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s kos_digital_cosim -o $@ $^
 
-# ------------------------------------------------------------------
-# Kit-cell netlist
-# ------------------------------------------------------------------
-
-netlist: $(BUILD)/kos_digital.spice
-
-$(BUILD)/kos_digital.json: $(RTL) Makefile | $(BUILD)
-	$(YOSYS_ENV) $(YOSYS) -q -l $(BUILD)/yosys.log -p " \
-	    read_liberty -lib $(LIBERTY); \
-	    read_slang $(RTL) --top kos_digital; \
-	    synth -top kos_digital -flatten; \
-	    dfflibmap -liberty $(LIBERTY); \
-	    opt -purge; \
-	    abc -liberty $(LIBERTY); \
-	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	    opt_clean -purge; \
-	    insbuf -buf sg13g2_buf_1 A X; \
-	    check -assert; \
-	    tee -o $(BUILD)/kos_digital.stat stat -liberty $(LIBERTY); \
-	    write_json $@"
-
-# write_spice gives Liberty pin order and no supply pins, so the SPICE view
-# is written from the JSON netlist in the kit's own port order.
-$(BUILD)/kos_digital.spice: $(BUILD)/kos_digital.json rtl/kos_digital_spice.py $(KIT_SPICE)
-	$(PYTHON) rtl/kos_digital_spice.py $< kos_digital $(KIT_SPICE) $@.tmp
-	mv $@.tmp $@
-
 $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -rf $(BUILD) $(LAYOUT)
+	rm -rf $(BUILD) $(LAYOUT) $(FLOW)
+
+# ------------------------------------------------------------------
+# Place and route of kos_digital
+# ------------------------------------------------------------------
+# flow/run.sh takes the RTL through the kit's OpenROAD flow from an empty
+# folder. The routed netlist is then written as SPICE for the powerdown
+# bench, without the fill cells, which have no devices. write_spice gives
+# Liberty pin order and no supply pins, so the SPICE view is written from
+# the JSON netlist in the kit's own port order.
+
+FLOW         := build/flow
+FLOW_RESULTS := $(FLOW)/results/ihp-sg13g2/kos_digital/base
+FLOW_INPUTS  := $(RTL) flow/run.sh flow/config.mk flow/kos_digital.sdc \
+                flow/tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+
+.PHONY: flow sequencer
+
+flow: $(FLOW)/kos_digital.spice
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_INPUTS)
+	flow/run.sh $(FLOW)
+
+$(FLOW)/kos_digital.json: $(FLOW_RESULTS)/6_final.v
+	$(YOSYS_ENV) $(YOSYS) -q -l $(FLOW)/yosys.log -p " \
+	    read_liberty -lib $(LIBERTY); \
+	    read_verilog $<; \
+	    hierarchy -check -top kos_digital; \
+	    check -assert; \
+	    write_json $@"
+
+$(FLOW)/kos_digital.spice: $(FLOW)/kos_digital.json rtl/kos_digital_spice.py $(KIT_SPICE)
+	$(PYTHON) rtl/kos_digital_spice.py $< kos_digital $(KIT_SPICE) $@.tmp
+	mv $@.tmp $@
+
+# The self-checking bench and the reset test, outside signoff
+sequencer:
+	$(PYTHON) -m kosmash.sequencer build/sequencer
 
 # ------------------------------------------------------------------
 # Layout of the first integrator
@@ -160,3 +169,25 @@ transfer-spread:
 	$(PYTHON) -m kosmash.runs $(SPREAD) -- signoff sim tb/transfer_spread.toml transfer \
 	    --corner slow --samples $(SPREAD_SAMPLES) --seed 0 -j 2 --out $(SPREAD)
 	$(PYTHON) -m kosmash.transfer_spread $(SPREAD) doc/transfer_spread.rst
+
+# ------------------------------------------------------------------
+# Datasheet and model budget from a sign-off run
+# ------------------------------------------------------------------
+# RUN is the output folder of `signoff run signoff/kosmash.toml` and
+# LABEL names that run in the plots and tables. No row runs the clockgen
+# bench, so its three corners are run here for the duty-cycle table.
+
+RUN   ?= build/signoff/kosmash
+LABEL ?= the last sign-off run
+CLOCK := build/datasheet/clockgen
+
+.PHONY: datasheet model-budget
+
+datasheet:
+	for corner in typical slow fast; do \
+	    signoff sim signoff/kosmash.toml clockgen --corner $$corner -j 1 --out $(CLOCK)/$$corner || exit 1; \
+	done
+	$(PYTHON) -m kosmash.datasheet $(RUN) $(CLOCK) doc/datasheet "$(LABEL)"
+
+model-budget:
+	$(PYTHON) -m kosmash.model_budget $(RUN) doc/model_budget.rst "$(LABEL)"

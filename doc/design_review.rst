@@ -40,8 +40,9 @@ specification.
      - serious
      - P2 is CLK high, latches strobe after P2 falls, kos_digital registers on
        the rising edge about 14 ns later.
-     - Top bench reads D1 and D2 from the registered outputs. Flow slack rows
-       (pending).
+     - Top bench reads D1 and D2 from the registered outputs. The flow
+       bench times Y1 and T[6:0] from the falling CLK edge (rows
+       ``slack_slow`` and ``slack_fast``).
    * - R3
      - Stage-2 switches at VCMO were slow at 1.08 V and -40 C. A 50% residual
        on Ca gives 34.8 dB yet only 1.46% FS track error.
@@ -117,16 +118,18 @@ The following table lists findings with a smaller effect.
      - OTA bench.
    * - The overload claim came from an offset five times too large.
      - Restated as 64.4 dB at -1 dBFS with 10 mV offset.
-     - Model (pending).
+     - ``tests/test_model.py`` (the model with 50 dB gain and 10 mV
+       offset), model bench.
    * - A zero-state filter starting at VALID is wrong by up to 1 FS.
      - Filter seeded with the sample before VALID, N_FLUSH = 4.
      - Cancellation filter tests, top bench.
    * - At 45/55 CLK duty the short phase is 11.2 ns.
      - The datasheet states the duty range.
-     - Clock generator bench, datasheet (pending).
+     - Clock generator bench at each corner, datasheet section 11.
    * - A clock stopped with PD low leaves VALID high over a stale state.
      - The datasheet states the order of PD and CLK.
-     - Datasheet (pending).
+     - Sequencer bench (CLK stopped in power-down, a short PD pulse),
+       datasheet section 11.
    * - With a fixed IREF, gm falls 1.3 to 1.5 times at 85 C.
      - Settling is printed at every corner.
      - Settle bench.
@@ -149,13 +152,15 @@ Neither was simulated by the reviewers.
        the tracking or error-power figures.
      - The top bench uses bin 1 (137.5 kHz), which keeps harmonics up to the
        eighth in band. The model's sweep must stay below 366 kHz.
-     - Top bench.
+     - Top bench. The model bench sweeps a tone at bin 61 of 8192
+       (262 kHz).
    * - No .noise run existed, and ngspice devices are silent in transient,
        so circuit noise reached no figure.
      - A .noise bench of the first integrator in both phases gives the
-       sampled in-band noise as an estimate. The model must add it to its
-       SNDR.
-     - Noise bench (own row ``integrator_noise``). The model is pending.
+       sampled in-band noise as an estimate. The model adds it to its
+       input as a seeded sequence in volts.
+     - Noise bench (own row ``integrator_noise``), the model's noise deck
+       and ``tests/test_model.py``.
 
 5. Review of the first cut
 ==========================
@@ -266,17 +271,20 @@ table lists them.
      - The model's parameter runs could not fit their budget with the
        flash and transfer decks inside them.
      - serious
-     - Short decks of each sample (bisection, a transfer of few cycles,
-       operating-point and AC decks).
-     - Pending, with the model.
+     - Short decks of each sample: a successive-approximation search of
+       every latch threshold inside one transient, a transfer of one reset
+       and four measured cycles, operating-point, AC and short transient
+       decks. The flash bench now runs the same search.
+     - Model bench (about 1 CPU-minute a run), rows ``sndr_peak`` and
+       ``sndr_nominal``, and the planted fault
+       ``tests/faults/kos_int2_ca_seven.patch``.
    * - R17
      - The powerdown bench did not see the clock tree that the logic flow
        adds on the ungated CLK.
      - serious
      - In power-down the ungated CLK now drives one NAND input in
-       kos_digital, which leaves room for a buffer. The bench must include
-       the routed netlist once the flow exists.
-     - Powerdown bench; the routed netlist is pending with the flow.
+       kos_digital, and the flow's clock tree lies after that gate.
+     - Powerdown bench on the routed netlist of kos_digital.
    * - R18
      - The OTA gain could not be an extracted figure, because the ota
        bench instanced kos_ota alone.

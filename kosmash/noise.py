@@ -17,6 +17,8 @@ import os
 import sys
 from pathlib import Path
 
+from kosmash.results import read_results
+
 BOLTZMANN = 1.380649e-23
 OSR = 16
 G1 = 0.25
@@ -38,32 +40,11 @@ def dbfs(rms_v, vdd):
     return 20 * math.log10(rms_v / (vdd / 2 / math.sqrt(2)))
 
 
-def read_values(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: noise results are missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split("=")
-        if len(fields) != 2:
-            raise ValueError(f"{path}:{number}: not a 'name = value' line")
-        try:
-            values[fields[0].strip().lower()] = float(fields[1])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: value is not a number") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError(f"{path}: values missing: {', '.join(missing)}")
-    return values
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values = read_values(folder / "noise.txt", ["temp_c", "vdd", "cs_farad", "p2_var", "p1_var"])
+        values = read_results(folder / "noise.txt", ["temp_c", "vdd", "cs_farad", "p2_var", "p1_var"])
         noise = input_noise_v(values["temp_c"], values["cs_farad"], values["p2_var"], values["p1_var"])
         level = dbfs(noise, values["vdd"])
     except ValueError as error:

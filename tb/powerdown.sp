@@ -1,10 +1,12 @@
 * powerdown.sp   kosmash supply current held in power-down
 *------------------------------------------------------------------------------
-* kos_digital is its kit-cell netlist here, because the d_cosim view draws
-* no supply current. CLK and IREF keep running, and IREF has its own source.
+* kos_digital is its routed kit-cell netlist here, because the d_cosim view
+* draws no supply current. Its clock tree and hold buffers are counted, and
+* the tree lies after the power-down gate, so it stands still. CLK and IREF
+* keep running, and IREF has its own source.
 *------------------------------------------------------------------------------
 
-.include "$ROOT/build/rtl/kos_digital.spice"
+.include "$ROOT/build/flow/kos_digital.spice"
 .include "$ROOT/ip/kos_flash.spice"
 .include "$ROOT/ip/kos_modulator.spice"
 

@@ -104,6 +104,11 @@ end
 echo "settle_ns = $&settle_ns"
 echo "output_step_v = $&output_step_v"
 
+* step response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v1
+
 * overshoot past the final value, and the swing back that follows it
 let direction = 1
 if output_step_v < 0

@@ -69,7 +69,7 @@ save v(clk) v(pd) v(inp) v(inn) v(valid) v(d1) v(d2_0) v(d2_1) v(d2_2)
 + v(xdut.vrefp) v(xdut.vrefn) v(xdut.vcmo) v(xdut.vcmi)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vgp) v(xdut.xint2.vgn) i(vsup)
-tran 1.7755n 8.27u
+tran 1.7755n 8.0u
 let vdd = @vsup[dc]
 let half = vdd/2
 
@@ -78,7 +78,7 @@ meas tran t_release when v(pd)=$&half fall=1
 meas tran t_valid when v(valid)=$&half rise=1
 let wake_ns = (t_valid - t_release)*1e9
 echo "wake_ns = $&wake_ns"
-meas tran supply_avg avg i(vsup) from=$&t_valid to=8.27u
+meas tran supply_avg avg i(vsup) from=$&t_valid to=8.0u
 let power_mw = -supply_avg*vdd*1e3
 echo "power_mw = $&power_mw"
 
@@ -110,9 +110,12 @@ let d1 = v(d1)
 let d2_0 = v(d2_0)
 let d2_1 = v(d2_1)
 let d2_2 = v(d2_2)
+let pd = v(pd)
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v2 = v(xdut.v2p) - v(xdut.v2n)
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat clk inp inn vrefp vrefn valid d1 d2_0 d2_1 d2_2
+wrdata top.dat clk inp inn vrefp vrefn valid d1 d2_0 d2_1 d2_2 pd v1 v2
 .endc
 
 .end

@@ -1,0 +1,279 @@
+=====================================================
+kosmash: 1-1 cascade sigma-delta modulator, datasheet
+=====================================================
+
+1. Description
+==============
+
+kosmash is a fully differential switched-capacitor sigma-delta modulator
+macro for the receive path of an ADSL modem, in IHP SG13G2 at 1.2 V. It
+samples at 35.2 MHz and converts a 1.1 MHz band (oversampling ratio 16).
+The loop is a 1-1 cascade. A first-order stage with a single-bit StrongARM
+quantizer feeds its quantization error to a first-order stage with a 3-bit
+flash. The cancellation filter of the modem's front end removes the stage-1
+error, so the output carries the stage-2 error with second-order shaping.
+The error of the 3-bit DAC enters at stage 2 and is first-order shaped, so
+the rppd ladder that serves as the DAC needs no calibration.
+
+The macro is built from hand-written SPICE subcircuits on the kit's sg13_lv
+MOS, cap_cmim and rppd devices. The wake-up sequencer and the output
+register (kos_digital) are synthesisable SystemVerilog, placed and routed
+with the kit's standard cells. The first integrator (kos_int1) is drawn and
+extracted.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+                 +-------- kos_ladder (VREFP, VREFN, VCMO, DAC and threshold taps) ---------+
+                 |                  |                               |                      |
+     INP/INN --> kos_int1 --V1--+-> kos_latch --Y1--+--------------------> kos_digital --> D1
+       (Cs1, Ci1, boot switches)|                   |                     (sync, wake-up,  D2[2:0]
+                 ^              +-> kos_int2 --V2--> kos_flash --T[7:1]-->  output register) VALID
+                 |                  (Ca, Cb, Cc, Ci2)   |  S[7:0]              |
+                 +------ Y1 (DAC) ----------^           +--> Cc tap select     |
+                                                                               |
+     CLK --> kos_clockgen (P1, P2, early phases, STROBE) <--- CLK_EN ----------+
+     IREF -> kos_bias (OTA biases, VCMI)                 <--- BIAS_EN, INT_RST -+
+
+The loop equations, with each quantizer gain chosen for a unity-gain noise
+transfer in its own loop, are
+
+.. code-block:: text
+
+    V1[n+1] = V1[n] + g1 (X[n] - Y1[n])                 Y1[n] = sign V1[n]
+    V2[n+1] = V2[n] + a V1[n] - b Y1[n] - c Y2[n]        Y2[n] = Q3(k V2[n])
+
+with g1 = 0.25, a = 2, b = 0.5, c = 0.5 and k = 2. The coefficients follow
+the cancellation relations of the cascade (b = a g1, k c = 1, d k a g1 = 1,
+with d = 1), as given by F. Medeiro et al., "Practical considerations for
+the design of cascade multi-bit high-frequency sigma-delta modulators",
+ICECS 1998, Section 2.
+
+2. Pins
+=======
+
+The following table lists the pins of kos_modulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V supply and ground
+   * - INP, INN
+     - analog in
+     - differential input, common mode VDD/2, full scale a differential
+       peak of Vr = VDD/2
+   * - CLK
+     - in
+     - sampling clock, 35.2 MHz. CLK high is the integrating phase P2
+   * - IREF
+     - analog in
+     - 10 uA reference current into the macro, from its own source
+   * - PD
+     - in
+     - power-down, active high, asynchronous
+   * - D1
+     - out
+     - stage-1 code, registered on the rising CLK edge
+   * - D2[2:0]
+     - out
+     - stage-2 code 0 to 7, registered on the rising CLK edge
+   * - VALID
+     - out
+     - high while D1 and D2 are valid, after the wake-up sequence
+
+3. Operating conditions
+=======================
+
+The following table gives the conditions over which the characteristics
+of section 4 are specified.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - CLK frequency
+     -
+     - 35.2 MHz
+     - 35.2 MHz
+   * - IREF
+     -
+     - 10 uA
+     -
+   * - Input common mode
+     -
+     - VDD/2
+     -
+   * - Input amplitude, largest stable
+     -
+     -
+     - -1 dBFS
+
+The corners of the sign-off are typical (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, -40 C, worst-case resistors and capacitors) and fast (ff, 1.32 V,
+85 C, best-case resistors and capacitors).
+
+4. Electrical characteristics
+=============================
+
+The following table gives every row of the sign-off at each corner, from
+RUN_LABEL. The last column says what was simulated. "kos_int1 extracted"
+means the drawn first integrator as extracted from its layout (wiring
+capacitance, parallel fingers merged), with every other block as its
+schematic with junction areas and wire estimates. The model's parameters
+come from block runs of the same bench at the same corner and mismatch
+sample. Rows with samples give the range over their mismatch samples.
+
+.. include:: datasheet/characteristics.rst
+
+The integrator noise (``noise.noise_dbfs``) is an estimate from .noise on
+the first integrator's networks in P1 and P2, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+5. SNDR against input amplitude
+===============================
+
+The plot below shows the peak SNDR in the 1.1 MHz band against the input
+amplitude, from the real-number model with each mismatch sample's
+parameters at the corner with the lowest peak (RUN_LABEL). The tone lies
+at bin 61 of 8192 (262 kHz), so its third harmonic stays in band. Each
+point averages four records of the tone at different phases, because the
+quantization error of this loop is tonal.
+
+.. image:: datasheet/sndr_amplitude.png
+
+Stage 2 overloads near 0 dBFS, because the stage-1 error reaches Vr while
+the last DAC level is 7/8 Vr. The largest stable input is therefore given
+as -1 dBFS.
+
+6. Output spectrum
+==================
+
+The plot below shows the spectrum of the cancelled output at the SNDR
+peak of the worst sample in section 5 (model, Hann window, 8192 samples).
+The level is the power in each bin against a full-scale sine.
+
+.. image:: datasheet/spectrum.png
+
+7. First-integrator settling
+============================
+
+The plot below shows the differential output of the drawn first
+integrator, extracted, after a full-scale step at the start of P2, at
+slow (ss, 1.08 V, -40 C), from the settle bench of RUN_LABEL. The dashed
+lines are 0.1% of the step around the final value.
+
+.. image:: datasheet/settle.png
+
+8. Wake-up
+==========
+
+PD high holds BIAS_EN, CLK_EN and VALID low and INT_RST high. On PD
+release, kos_digital brings the release through a two-flop synchronizer and
+then counts clock cycles as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Cycles
+     - Event
+   * - Synchronizer
+     - 2
+     - BIAS_EN and CLK_EN rise together. Biases, ladder and clock phases
+       start, and the common-mode loops refresh while the integrators are
+       held in reset
+   * - Bias wait (N_BIAS)
+     - 16
+     - INT_RST falls and both integrators start from zero
+   * - Flush (N_FLUSH)
+     - 4
+     - VALID rises with the first valid code pair
+   * - Total
+     - 22
+     - 625 ns at 35.2 MHz
+
+The plot below shows a wake-up at typical on transistors (top bench of
+RUN_LABEL). ``top.wake_ns`` is measured from the PD crossing at VDD/2 to
+VALID and is given at every corner in section 4.
+
+.. image:: datasheet/wakeup.png
+
+9. Power
+========
+
+POWER_TEXT
+
+10. Power-down current
+======================
+
+PD_TEXT
+
+11. Clock and power-down order
+==============================
+
+P2 (integration) is the CLK-high phase and P1 (sampling) the CLK-low
+phase, with about 0.5 ns of non-overlap between them. Both phases must keep
+12 ns for the integrators to settle. The following table gives the CLK duty
+cycle range (CLK high time over the period, at 35.2 MHz) for which each
+phase keeps 12 ns, from the clockgen bench (CLOCK_LABEL).
+
+CLOCK_TABLE
+
+The order of PD and CLK must be kept as follows.
+
+- PD must be high at power-up, and must be raised before CLK stops.
+- CLK must be running before PD falls. kos_digital counts the wake-up on
+  CLK, so a clock that starts late only delays VALID, but a clock stopped
+  while PD is low leaves VALID high over a stale state.
+- A PD pulse shorter than a clock cycle resets the sequence like a long
+  one. The sequencer bench checks both, and CLK stopped in power-down.
+
+12. Cancellation filter
+=======================
+
+The cancellation filter belongs to the modem's front end and is delivered
+in Python (``kosmash.cancel``). With the codes D1 (0 or 1) and D2 (0 to 7)
+of the same strobe, the cancelled output in units of Vr is
+
+.. code-block:: text
+
+    8 Y / Vr = 8 (2 D1 - 1) z^-1 + (1 - z^-1) (2 D2 - 7)
+
+The weights 8 and 1 are powers of two. The filter starts at the first
+sample after VALID, with the code pair of the sample before VALID as its
+state. Y then equals the input two clocks earlier plus the stage-2
+quantization error with second-order shaping.
+
+13. Layout
+==========
+
+The first integrator (kos_int1) is drawn in Magic Tcl from the kit's device
+generators: the OTA, the CMFB and a common-centroid array of cap_cmim units
+for Cs1 and Ci1. LAYOUT_TEXT
+
+.. image:: kos_int1_layout.png
+
+14. Open items
+==============
+
+OPEN_TEXT

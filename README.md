@@ -31,17 +31,24 @@ with g1 = 0.25, a = 2, b = 0.5, c = 0.5, k = 2 and d = 1, following the cancella
 
 ## 3. Set-up and use
 
-The project needs the machine's EDA image: ngspice 45 with XSPICE (d_cosim and its ivlng library), Icarus Verilog 13, Yosys with read_slang, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The Python packages are in `requirements.txt`.
+The project needs the machine's EDA image: ngspice 45 with XSPICE (d_cosim and its ivlng library), Icarus Verilog 13, Yosys with read_slang, the OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The Python packages are in `requirements.txt`.
 
-The main job builds the logic and the layout of kos_int1, converts a -6 dBFS tone at the typical corner from power-down, prints the figures of the top testbench and plots the input against the cancelled output in `doc/top_typical.png`. It takes about 40 minutes on one core:
+The main job builds the logic, its place and route and the layout of kos_int1, converts a -6 dBFS tone at the typical corner from power-down, runs the real-number model on the same input with parameters from its own block runs, prints the figures of the top testbench and plots the input against the cancelled output in `doc/top_typical.png`. It takes about 35 minutes on one core:
 
     make convert
 
-The tests run the unit tests of the Python code and then the whole sign-off of both configurations, `signoff/kos_int1.toml` (the drawn first integrator) and `signoff/kosmash.toml` (the modulator). They take about 45 minutes on 8 cores:
+The tests run the unit tests of the Python code and then the whole sign-off of both configurations, `signoff/kos_int1.toml` (the drawn first integrator) and `signoff/kosmash.toml` (the modulator, its model and its logic). They take about CI_MINUTES minutes on 8 cores:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds the logic and the layout from source, runs `make test` and prints `signoff/pending`. Two more targets run outside CI and rewrite their records in `doc/`: `make crossings` runs every block bench at the crossings of supply, temperature and passives (`doc/crossings.rst`), and `make transfer-spread` runs the transfer bench over 40 mismatch samples at slow (`doc/transfer_spread.rst`).
+CI runs `.ci/run`, which installs the Python packages, builds the logic, the flow and the layout from source, runs `make test` and prints `signoff/pending`. The other targets run outside CI and write their records in `doc/`:
+
+| Target | Record |
+|---|---|
+| `make datasheet RUN=build/signoff/kosmash LABEL="..."` | the plots and generated tables of `doc/datasheet.rst`, from a sign-off run's folders, and the clockgen bench at each corner |
+| `make model-budget RUN=build/signoff/kosmash LABEL="..."` | `doc/model_budget.rst`, the model's parameters against the plan's budgets and the SNDR with each error term alone |
+| `make crossings` | `doc/crossings.rst`, every block bench at the crossings of supply, temperature and passives |
+| `make transfer-spread` | `doc/transfer_spread.rst`, the transfer bench over 40 mismatch samples at slow |
 
 ## 4. Results
 
@@ -145,10 +152,12 @@ The following table lists where each part of the design is kept.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit for each block, and `kos_modulator.spice`, the macro |
-| `rtl/` | `kos_digital.sv` and the script that turns its Yosys netlist into SPICE |
+| `rtl/` | `kos_digital.sv` and the script that turns a Yosys netlist of it into SPICE |
+| `model/` | the real-number SystemVerilog model of the modulator and its harness |
+| `flow/` | the OpenROAD flow script, its configuration and the timing constraints of kos_digital |
 | `layout/` | the Magic Tcl script of kos_int1, the finger merge of its extraction and the layout plot |
-| `tb/` | ngspice testbenches, the d_cosim view of kos_digital and the configurations of the runs outside CI |
-| `kosmash/` | cancellation filter, tracking, noise and run records (Python) |
+| `tb/` | ngspice testbenches, the model's parameter decks (`tb/model/`), the SystemVerilog testbenches of kos_digital, its d_cosim view and the configurations of the runs outside CI |
+| `kosmash/` | cancellation filter, SNDR, tracking and agreement measurements, the command benches, the model runner and the datasheet generator (Python) |
 | `tests/` | unit tests of the Python code, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, failure notes, run history, crossings and transfer spread |
+| `doc/` | datasheet, design review, model budget, failure notes, run history, crossings and transfer spread |

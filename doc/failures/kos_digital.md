@@ -26,3 +26,13 @@ The co-simulation image now uses a time precision of 1 ns (RTL, wrapper and the 
 The powerdown bench gave 4.99 uA at fast against 5 uA. A split of the supply current by block (tb/supply_split.py on the powerdown run at fast) gave 2.31 uA in kos_digital and 1.39 uA in the CLK input buffer. kos_digital alone at fast with PD high drew 0.47 uA with CLK stopped and 2.29 uA with CLK running, so 1.8 uA was the clock of the two synchroniser flops and the clock gate, which CLK drove even in power-down.
 
 kos_digital now stops its own clock with PD in a kit NAND2 with an inverted input, followed by an inverter, so in power-down CLK toggles one gate input and nothing else. kos_digital then drew 0.48 uA at fast with CLK running.
+
+
+## 4. Place and route
+
+- The first flow run took a relative WORK_HOME, which the flow's Makefile resolves in its own folder, so its results went there. `flow/run.sh` now makes the path absolute.
+- The final report stalled in its layout-image step on the dummy loads of the clock tree (GUI-0111). The tree is now built with `-dont_use_dummy_load`, passed through CTS_ARGS with the same cluster size and buffer distance.
+- The first constraint file gave synthesis a clock period of 0, because the flow reads the period from a variable named `clk_period`. The file now sets that variable.
+- The kit's extraction rules hold one RC corner, so the slow and fast timing both read the same `6_final.spef`, with the 5% derate on top. The kit's Liberty corners are slow at 125 C and fast at -40 C, not the macro's -40 C and 85 C.
+- The platform lists sg13g2_lgcp_1 as dont-use. The flow keeps the instance that the RTL places.
+- The routed netlist holds 95 cells (clock tree, a hold delay cell, port buffers) against about 20 after synthesis, so the power-down current at fast rose from 2.41 to 2.67 uA. The tree lies after the power-down clock gate and stands still in power-down.

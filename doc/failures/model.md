@@ -1,0 +1,34 @@
+# Real-number model: failures met
+
+## 1. Parameter decks
+
+The model takes its parameters from short decks at the corner and mismatch sample of its run. The following shortcuts were tried and dropped, each because it moved a parameter more than the error it was meant to measure.
+
+| Shortcut | Effect |
+|---|---|
+| transfer deck with the seven latches as the R-C model of a decided latch | a moved by -1.8% |
+| the same with the R-C model of a latch in reset | a moved by +2.1% |
+| one latch instance with m=7 in the transfer deck | a moved by +0.58% |
+| transfer from the operating point without a reset cycle, or with half a cycle | g1 moved by -0.2% and c by +1% |
+| ideal clock phases in place of kos_clockgen in the transfer deck | no saving (37.4 s against 38.6 s) |
+| voltage probe alone for the loop gain in P2 | unity-gain crossing at 403 MHz against 261 MHz with both probes |
+| noopiter in the OTA deck | an operating point at typical converged with the bias off |
+| 1 MH chokes to hold the OTA outputs, as the stability bench does | the slew transient stopped with a timestep too small in 3 of 5 runs |
+| 10 Gohm on the CMFB control node | leakage of the open CMFB switches moved it; 1 Mohm is used |
+| the seven stage-2 latches lumped as m=7 or three groups in the OTA deck | tau2 moved by 6% and 3.6% |
+| stepping the OTA input directly for the slew rate | the slope moved by 10% from a 0.3 V to a 0.6 V step in stage 1 |
+
+The transfer deck keeps the circuit and the cycle sequence of the transfer bench with one reset cycle instead of two, plain sources for the control buffers and trtol of 20. Its weights are within 0.04% of the bench's. `c` is a built-in constant of ngspice, so the DAC weight is called `cdac` in the deck.
+
+## 2. Stage-2 slew rate
+
+The stage-2 slew figure is the steepest output slope after a plate step near the largest one in operation. A 1.5 times larger step raises that slope by 28%, so stage 2 is still nearly linear at that size, and the model clips larger steps at this slope. For stage 1 the same test raises the slope by only 2.5%, so stage 1 really slews.
+
+## 3. Icarus
+
+- Icarus 12 cannot read a line into a string with `$fgets`, so the model needs Icarus 13.
+- In Icarus 13 a `case` on strings crashes vvp, so parameter names are matched in an if-chain, and a loop over the bits of T took twice as long as `$countones`.
+
+## 4. Resolution of one sweep
+
+The quantization error of this loop is tonal, so the SNDR of one 8192-sample record moves by 0.3 to 0.6 dB rms with the tone's phase. The model bench averages four phases at every amplitude, and the known-answer tests use 65536-sample records.
