@@ -178,8 +178,9 @@ The level is the power in each bin against a full-scale sine.
 
 The plot below shows the differential output of the drawn first
 integrator, extracted, after a full-scale step at the start of P2, at
-slow (ss, 1.08 V, -40 C), from the settle bench of RUN_LABEL. The dashed
-lines are 0.1% of the step around the final value.
+slow (ss, 1.08 V, -40 C), from the settle bench of RUN_LABEL. The lower
+panel gives the distance from the final value in percent of the step, with
+the 0.1% line dashed and 12 ns dotted.
 
 .. image:: datasheet/settle.png
 
@@ -221,7 +222,48 @@ VALID and is given at every corner in section 4.
 9. Power
 ========
 
-POWER_TEXT
+The supply power while converting is ``top.power_mw`` in section 4. The
+following table gives the supply current by block at typical, from
+``tb/supply_split.py``, which reran the deck of the typical top run of the
+CI run of commit 1812fd5 to 1200 ns with a supply probe on each block and
+averaged from 640 ns to 1200 ns (transistors, kos_int1 extracted). The
+analog blocks have not changed since that run. kos_digital is co-simulated
+as RTL there, so its own current is not in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - Current (uA)
+     - Power (mW)
+   * - kos_int2
+     - 1011
+     - 1.21
+   * - kos_ladder
+     - 759
+     - 0.91
+   * - kos_int1
+     - 359
+     - 0.43
+   * - kos_bias
+     - 143
+     - 0.17
+   * - kos_flash
+     - 114
+     - 0.14
+   * - kos_clockgen
+     - 54
+     - 0.07
+   * - kos_latch (stage 1)
+     - 17
+     - 0.02
+   * - output and control buffers, CLK input buffer
+     - 2.3
+     - 0.003
+   * - whole macro at the supply pin
+     - 2459
+     - 2.95
 
 10. Power-down current
 ======================
@@ -237,7 +279,7 @@ phase, with about 0.5 ns of non-overlap between them. Both phases must keep
 cycle range (CLK high time over the period, at 35.2 MHz) for which each
 phase keeps 12 ns, from the clockgen bench (CLOCK_LABEL).
 
-CLOCK_TABLE
+.. include:: datasheet/clock.rst
 
 The order of PD and CLK must be kept as follows.
 
@@ -269,11 +311,38 @@ quantization error with second-order shaping.
 
 The first integrator (kos_int1) is drawn in Magic Tcl from the kit's device
 generators: the OTA, the CMFB and a common-centroid array of cap_cmim units
-for Cs1 and Ci1. LAYOUT_TEXT
+for Cs1 and Ci1. Signoff's own checks of the drawn cell (``signoff/kos_int1.toml``,
+RUN_KOS_INT1) found no DRC violation and an LVS match, and its Magic
+extraction (wiring capacitance only, parallel fingers merged) is what every
+bench with "kos_int1 extracted" in section 4 simulates. The bounding box is
+23541 um2. The plot below shows the layout.
 
 .. image:: kos_int1_layout.png
 
 14. Open items
 ==============
 
-OPEN_TEXT
+Every row of the specification is met at every corner it names. The
+following table lists what is not met, with where it is recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Item
+     - Figure
+     - Record
+   * - OTA DC gain of 60 dB, extracted (stretch row)
+     - OTA_GAIN_RANGE dB in RUN_LABEL
+     - A single folded cascode does not reach it at these supplies
+       (``doc/failures/kos_ota.md``, section 5)
+   * - Settling at ss, 85 C, 1.08 V, outside the specified slow corner
+     - 12.75 ns against 12 ns (``make crossings``)
+     - ``doc/crossings.rst`` and ``doc/failures/kos_ota.md``, section 6
+   * - Noise estimate at 85 C and 1.08 V, outside the specified corners
+     - -71.8 and -72.5 dBFS against the -73 dBFS of the own row
+       (``make crossings``)
+     - ``doc/crossings.rst``
+   * - CPU time of one top bench run
+     - TOP_CPU CPU-minutes against the plan's 20
+     - ``doc/failures/simulation_cost.md``

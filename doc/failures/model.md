@@ -20,15 +20,19 @@ The model takes its parameters from short decks at the corner and mismatch sampl
 
 The transfer deck keeps the circuit and the cycle sequence of the transfer bench with one reset cycle instead of two, plain sources for the control buffers and trtol of 20. Its weights are within 0.04% of the bench's. `c` is a built-in constant of ngspice, so the DAC weight is called `cdac` in the deck.
 
-## 2. Stage-2 slew rate
+## 2. Operating point of the OTA deck at one mismatch sample
+
+In the CI run of commit 73524ae the model bench failed at slow, mismatch sample 8: the OTA deck's operating point failed in gmin and source stepping, and ngspice fell back to a transient operating point, which the parameter runs reject because it can leave latches undecided. The eight latches that load the two integrators in that deck hold their SR stages in a bistable state with the strobe low. A `.nodeset` now starts every SR stage decided (Q low, QB at VDD). The same deck of that sample then converged in dynamic gmin stepping with no transient fallback, and gave 50.9 and 51.6 dB of gain and 0.59 and 1.24 ns for tau1 and tau2.
+
+## 3. Stage-2 slew rate
 
 The stage-2 slew figure is the steepest output slope after a plate step near the largest one in operation. A 1.5 times larger step raises that slope by 28%, so stage 2 is still nearly linear at that size, and the model clips larger steps at this slope. For stage 1 the same test raises the slope by only 2.5%, so stage 1 really slews.
 
-## 3. Icarus
+## 4. Icarus
 
 - Icarus 12 cannot read a line into a string with `$fgets`, so the model needs Icarus 13.
 - In Icarus 13 a `case` on strings crashes vvp, so parameter names are matched in an if-chain, and a loop over the bits of T took twice as long as `$countones`.
 
-## 4. Resolution of one sweep
+## 5. Resolution of one sweep
 
 The quantization error of this loop is tonal, so the SNDR of one 8192-sample record moves by 0.3 to 0.6 dB rms with the tone's phase. The model bench averages four phases at every amplitude, and the known-answer tests use 65536-sample records.
