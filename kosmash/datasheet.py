@@ -204,7 +204,7 @@ def plot_wakeup(run, output, label):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.set_title(f"Wake-up from power-down, transistors, typical ({label})", fontsize=9)
-    axis.legend(fontsize=7, loc="lower right", ncol=3)
+    axis.legend(fontsize=7, loc="center left", ncol=2)
     _save(plt, figure, output)
 
 

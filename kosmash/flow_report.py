@@ -30,7 +30,7 @@ puts "kos_check drc $markers"
 puts "kos_check antenna [ant::antenna_violation_count]"
 """
 
-# The flow's extraction rules hold one RC corner, so both sessions read the
+# The flow's extraction rules hold one RC corner, so both runs read the
 # same SPEF.
 STA_TCL = """\
 read_liberty {liberty}
@@ -67,7 +67,7 @@ def need(path):
 
 
 def run(command, script, folder, name):
-    """Runs one tool session on a script file and returns its log."""
+    """Runs the tool once on a script file and returns its log."""
     script_path = folder / f"{name}.tcl"
     script_path.write_text(script)
     done = subprocess.run(command + [str(script_path)], cwd=folder, capture_output=True, text=True)
@@ -82,7 +82,7 @@ def run(command, script, folder, name):
 
 
 def tagged(log, tag, name):
-    """The value after 'tag name' in a session log, exactly once."""
+    """The value after 'tag name' in a tool log, exactly once."""
     values = re.findall(rf"^{tag} {name} (\S+)\s*$", log, re.M)
     if len(values) != 1:
         raise FlowError(f"'{tag} {name}' found {len(values)} times in the log")
@@ -137,7 +137,7 @@ def report(work, folder):
     antenna = count(log, "antenna")
     print(f"routing DRC {drc}, antenna {antenna}")
 
-    # One corner a session
+    # One corner a run
     figures = {"violations": drc + antenna}
     for corner, name in LIBERTY.items():
         log = run(sta, STA_TCL.format(liberty=need(library / name), netlist=netlist, sdc=need(SDC), spef=spef),

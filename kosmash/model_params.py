@@ -47,6 +47,10 @@ LOG_ERROR = re.compile(
     re.IGNORECASE | re.MULTILINE)
 
 
+# what ngspice prints after a failed operating point
+FALLBACK = "Transient op finished"
+
+
 class ParamError(ValueError):
     """A deck that could not run, or results that are missing, garbled or out of range."""
 
@@ -88,8 +92,27 @@ def read_results(path, names):
         raise ParamError(str(error)) from None
 
 
+def without_nodeset(text):
+    """Deck text with its .nodeset lines and their continuations removed."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        if line.lower().startswith(".nodeset"):
+            skipping = True
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def run_deck(name, folder, header, netlist, root):
-    """Run the deck NAME in folder. Returns its results and the CPU seconds of ngspice."""
+    """Run the deck NAME in folder. Returns its results and the CPU seconds of ngspice.
+
+    A deck with a .nodeset whose operating point still falls back to a
+    transient one runs once more without it. Where both start states
+    converge they give the same operating point, so this helps Newton only.
+    """
     folder = Path(folder)
     plain = name in PLAIN_DECKS
     template = Path(root) / "tb" / (f"{name}.sp" if plain else f"model/{name}.sp")
@@ -98,8 +121,10 @@ def run_deck(name, folder, header, netlist, root):
     deck = folder / f"model_{name}.sp"
     log = folder / f"model_{name}.log"
     result = folder / f"{name}.txt"
-    deck.write_text(render(template.read_text(), header, netlist, root, plain))
-    result.unlink(missing_ok=True)
+    text = render(template.read_text(), header, netlist, root, plain)
+    attempts = [text]
+    if without_nodeset(text) != text:
+        attempts.append(without_nodeset(text))
 
     command = ["ngspice", "-b", deck.name]
     if shutil.which("ngspice") is None:
@@ -107,14 +132,26 @@ def run_deck(name, folder, header, netlist, root):
     # Without stdbuf a message on stderr can land inside a line of stdout.
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", *command]
-    with open(log, "w") as output:
-        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    check_log(log)
+    seconds = 0.0
+    for number, attempt in enumerate(attempts):
+        deck.write_text(attempt)
+        result.unlink(missing_ok=True)
+        with open(log, "w") as output:
+            process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        seconds += usage.ru_utime + usage.ru_stime
+        try:
+            check_log(log)
+        except ParamError as error:
+            if number + 1 < len(attempts) and FALLBACK in str(error):
+                shutil.copy(log, folder / f"model_{name}.first.log")
+                continue
+            raise
+        break
     returncode = os.waitstatus_to_exitcode(status)
     if returncode != 0:
         raise ParamError(f"{log}: ngspice exited with {returncode}")
-    return read_results(result, RESULTS[name]), usage.ru_utime + usage.ru_stime
+    return read_results(result, RESULTS[name]), seconds
 
 
 # ------------------------------------------------------------------

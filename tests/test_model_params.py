@@ -235,3 +235,9 @@ def test_ngspice_error_fails_the_deck(tmp_path):
     (tmp_path / "n.spice").write_text("* cells\n")
     with pytest.raises(ParamError):
         model_params.run_deck("noise", tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", root)
+
+
+def test_nodeset_removed_with_its_continuations():
+    text = "title\n.nodeset v(a)=0\n+ v(b)=1\n.param x = 1\n+ y = 2\n.end\n"
+    assert model_params.without_nodeset(text) == "title\n.param x = 1\n+ y = 2\n.end\n"
+    assert model_params.without_nodeset("title\n.end\n") == "title\n.end\n"

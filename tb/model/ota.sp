@@ -151,6 +151,9 @@ VDNc   sdnc   0     pwl(0 {-vr/2} 1n {-vr/2} 1.15n {vr/2})
 * The SR stages of the latches are bistable. At one mismatch sample at
 * slow no operating point converged until ngspice fell back to a transient
 * one, which the run rejects, so each latch starts from a decided state.
+* At another sample this start failed where the default one converged, so
+* the parameter run retries without the .nodeset. Where both converge,
+* they give the same operating point.
 .nodeset v(aq)=0 v(aqb)={vdd} v(c1q)=0 v(c1b)={vdd} v(c2q)=0 v(c2b)={vdd} v(c3q)=0 v(c3b)={vdd}
 + v(c4q)=0 v(c4b)={vdd} v(c5q)=0 v(c5b)={vdd} v(c6q)=0 v(c6b)={vdd} v(c7q)=0 v(c7b)={vdd}
 
