@@ -135,7 +135,7 @@ The corners of the sign-off are typical (tt, 1.2 V, 27 C), slow (ss,
 =============================
 
 The following table gives every row of the sign-off at each corner, from
-RUN_LABEL. The last column says what was simulated. "kos_int1 extracted"
+the CI run of commit 0536680 (2026-12-21). The last column says what was simulated. "kos_int1 extracted"
 means the drawn first integrator as extracted from its layout (wiring
 capacitance, parallel fingers merged), with every other block as its
 schematic with junction areas and wire estimates. The model's parameters
@@ -151,12 +151,22 @@ periodic noise analysis and its devices are silent in transient.
 5. SNDR against input amplitude
 ===============================
 
-The plot below shows the peak SNDR in the 1.1 MHz band against the input
+The plot below shows the SNDR in the 1.1 MHz band against the input
 amplitude, from the real-number model with each mismatch sample's
-parameters at the corner with the lowest peak (RUN_LABEL). The tone lies
+parameters at the corner with the lowest peak (the CI run of commit 0536680 (2026-12-21)). The tone lies
 at bin 61 of 8192 (262 kHz), so its third harmonic stays in band. Each
 point averages four records of the tone at different phases, because the
 quantization error of this loop is tonal.
+
+The model follows the loop equations of section 1 one clock a step. It
+takes the branch weights from a transfer run, the leakage of each
+integrator from its OTA's DC gain, the slew loss from the OTA's bandwidth
+and slew rate, the stage-1 latch offset and the seven flash thresholds
+from a threshold search, the eight DAC levels from the ladder taps, and
+the input-referred noise of the first integrator from .noise (an
+estimate), all at the corner and mismatch sample of its run with kos_int1
+extracted. On the top bench's own input it agrees with the transistors on
+the gain at the tone within ``top.gain_error_db`` of section 4.
 
 .. image:: datasheet/sndr_amplitude.png
 
@@ -178,7 +188,7 @@ The level is the power in each bin against a full-scale sine.
 
 The plot below shows the differential output of the drawn first
 integrator, extracted, after a full-scale step at the start of P2, at
-slow (ss, 1.08 V, -40 C), from the settle bench of RUN_LABEL. The lower
+slow (ss, 1.08 V, -40 C), from the settle bench of the CI run of commit 0536680 (2026-12-21). The lower
 panel gives the distance from the final value in percent of the step, with
 the 0.1% line dashed and 12 ns dotted.
 
@@ -214,7 +224,7 @@ then counts clock cycles as the following table gives.
      - 625 ns at 35.2 MHz
 
 The plot below shows a wake-up at typical on transistors (top bench of
-RUN_LABEL). ``top.wake_ns`` is measured from the PD crossing at VDD/2 to
+the CI run of commit 0536680 (2026-12-21)). ``top.wake_ns`` is measured from the PD crossing at VDD/2 to
 VALID and is given at every corner in section 4.
 
 .. image:: datasheet/wakeup.png
@@ -268,7 +278,42 @@ as RTL there, so its own current is not in the table.
 10. Power-down current
 ======================
 
-PD_TEXT
+The supply current in power-down, with CLK and IREF running and IREF from
+its own source, is ``powerdown.idd_ua`` in section 4 (transistors, fast,
+1.32 V, 85 C). kos_digital is its routed kit-cell netlist there, with the
+clock tree and hold buffers of the flow, which lie after its power-down
+clock gate. The following table gives the current by block, from
+``tb/supply_split.py``, which reran the deck of the powerdown run of
+the CI run of commit 0536680 (2026-12-21) with a supply probe on each block and averaged over its second
+and third clock cycles. The block probes add up to 2.71 uA against
+2.67 uA at the supply pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Block
+     - Current (uA)
+   * - CLK input buffer
+     - 0.89
+   * - kos_digital (routed)
+     - 0.74
+   * - kos_clockgen
+     - 0.47
+   * - kos_int2
+     - 0.15
+   * - kos_ladder
+     - 0.13
+   * - output and control buffers
+     - 0.13
+   * - kos_flash
+     - 0.10
+   * - kos_int1
+     - 0.05
+   * - kos_bias
+     - 0.03
+   * - kos_latch (stage 1)
+     - 0.01
 
 11. Clock and power-down order
 ==============================
@@ -277,7 +322,8 @@ P2 (integration) is the CLK-high phase and P1 (sampling) the CLK-low
 phase, with about 0.5 ns of non-overlap between them. Both phases must keep
 12 ns for the integrators to settle. The following table gives the CLK duty
 cycle range (CLK high time over the period, at 35.2 MHz) for which each
-phase keeps 12 ns, from the clockgen bench (CLOCK_LABEL).
+phase keeps 12 ns, from the clockgen bench (schematic), which ``make datasheet``
+ran with ``signoff sim`` at each corner on the circuit of commit 0536680.
 
 .. include:: datasheet/clock.rst
 
@@ -312,7 +358,7 @@ quantization error with second-order shaping.
 The first integrator (kos_int1) is drawn in Magic Tcl from the kit's device
 generators: the OTA, the CMFB and a common-centroid array of cap_cmim units
 for Cs1 and Ci1. Signoff's own checks of the drawn cell (``signoff/kos_int1.toml``,
-RUN_KOS_INT1) found no DRC violation and an LVS match, and its Magic
+the CI run of commit 0536680) found no DRC violation and an LVS match, and its Magic
 extraction (wiring capacitance only, parallel fingers merged) is what every
 bench with "kos_int1 extracted" in section 4 simulates. The bounding box is
 23541 um2. The plot below shows the layout.
@@ -333,7 +379,7 @@ following table lists what is not met, with where it is recorded.
      - Figure
      - Record
    * - OTA DC gain of 60 dB, extracted (stretch row)
-     - OTA_GAIN_RANGE dB in RUN_LABEL
+     - 49.9 to 51.2 dB in the CI run of commit 0536680 (2026-12-21)
      - A single folded cascode does not reach it at these supplies
        (``doc/failures/kos_ota.md``, section 5)
    * - Settling at ss, 85 C, 1.08 V, outside the specified slow corner
@@ -344,5 +390,5 @@ following table lists what is not met, with where it is recorded.
        (``make crossings``)
      - ``doc/crossings.rst``
    * - CPU time of one top bench run
-     - TOP_CPU CPU-minutes against the plan's 20
+     - 32.0 to 32.9 CPU-minutes against the plan's 20
      - ``doc/failures/simulation_cost.md``

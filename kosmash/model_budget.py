@@ -98,7 +98,7 @@ BUDGETS = {
     "stage-1 offset (mV)": "10 (3 sigma)",
     "worst flash threshold error (LSB)": "0.25",
     "worst DAC level error (% of Vr)": "0.5 (INL)",
-    "stage-1 and stage-2 time constant (ns)": "0.6 (stage 1)",
+    "stage-1 and stage-2 time constant (ns)": "0.6 (stage 1, slow)",
     "in-band noise, estimate (dBFS)": "-73",
 }
 
@@ -111,8 +111,12 @@ def limiting(budgets):
         worst = min(terms, key=terms.get)
         parts.append(f"{worst} at {corner} ({table_['ideal'] - terms[worst]:+.1f} dB)")
     losses = [table_["ideal"] - table_["all"] for table_ in budgets.values()]
+    if f"{min(losses):.1f}" == f"{max(losses):.1f}":
+        together = f"about {max(losses):.1f} dB"
+    else:
+        together = f"{min(losses):.1f} to {max(losses):.1f} dB"
     return (f"The largest loss of a single term is {', '.join(parts)}, and all terms together cost "
-            f"{min(losses):.1f} to {max(losses):.1f} dB against the ideal loop.")
+            f"{together} against the ideal loop.")
 
 
 def table(header, rows):

@@ -37,7 +37,7 @@ The main job builds the logic, its place and route and the layout of kos_int1, c
 
     make convert
 
-The tests run the unit tests of the Python code and then the whole sign-off of both configurations, `signoff/kos_int1.toml` (the drawn first integrator) and `signoff/kosmash.toml` (the modulator, its model and its logic). They take about CI_MINUTES minutes on 8 cores:
+The tests run the unit tests of the Python code and then the whole sign-off of both configurations, `signoff/kos_int1.toml` (the drawn first integrator) and `signoff/kosmash.toml` (the modulator, its model and its logic). They take about 36 minutes on 8 cores:
 
     make test
 
@@ -52,37 +52,40 @@ CI runs `.ci/run`, which installs the Python packages, builds the logic, the flo
 
 ## 4. Results
 
-The following table gives the figures of the CI run of commit 1812fd5 (`.ci/run` in a clean clone with an empty HOME, 2026-12-21, 43 minutes on 8 cores). The top, powerdown, transfer, settle and ota benches simulate kos_int1 as extracted from its layout (signoff's Magic extraction with wiring capacitance, parallel fingers merged) and every other block as its schematic with junction areas and wire estimates, and kos_digital co-simulated from its RTL. The stability, noise, flash and ladder benches simulate schematics only. Rows that are not met or not built stand in `signoff/pending`.
+The following table gives the figures of the CI run of commit 0536680 (`.ci/run` in a clean clone with an empty HOME, 2026-12-21, 36 minutes on 8 cores), which ended SIGNOFF PASS for both configurations. The top, powerdown, transfer, settle and ota benches simulate kos_int1 as extracted from its layout (signoff's Magic extraction with wiring capacitance, parallel fingers merged) and every other block as its schematic with junction areas and wire estimates. In the top bench kos_digital is co-simulated from its RTL, and in the powerdown bench it is its routed kit-cell netlist. The stability, noise, flash and ladder benches simulate schematics only. The model takes its parameters from block runs of its own bench at each corner and mismatch sample, with kos_int1 extracted. `doc/datasheet.rst` gives the same run with its plots.
 
-| Row (limit) | Typical | Slow | Fast | kos_int1 | Status |
+| Row (limit) | Typical | Slow | Fast | Circuit | Status |
 |---|---|---|---|---|---|
-| top.track_err_pct, tracking error, -6 dBFS tone (2% FS) | 0.133 | 0.188 | 0.159 | extracted | met |
-| top.early_err_pct, first 32 samples (2% FS, own row) | 0.357 | 0.677 | 0.210 | extracted | met |
-| top.wake_ns, PD release to VALID (1000 ns) | 609.8 | 609.9 | 609.8 | extracted | met |
-| top.power_mw, converting (6.5 mW at typical) | 2.95 | 2.27 | 3.70 | extracted | met |
-| top.vcm_out_mv, output CM error at VALID | 11.9 | 27.7 | 23.8 | extracted | printed |
-| top.vcm_in_mv, virtual-ground CM error at VALID | 23.4 | 38.8 | 26.9 | extracted | printed |
-| powerdown.idd_ua (5 uA at fast) | | | 2.41 | extracted | met |
-| settle.settle_ns, first integrator (12 ns at slow) | | 10.45 | | extracted | met |
-| flash.threshold_err_lsb, worst of 40 mismatch samples (0.25 LSB at slow) | | 0.092 | | none | met |
-| ladder.settle_ns (12 ns) | 3.49 | 4.55 | 2.80 | none | met |
+| top.track_err_pct, tracking error, -6 dBFS tone (2% FS) | 0.133 | 0.188 | 0.159 | transistors | met |
+| top.early_err_pct, first 32 samples (2% FS, own row) | 0.357 | 0.676 | 0.210 | transistors | met |
+| top.wake_ns, PD release to VALID (1000 ns) | 609.8 | 609.9 | 609.8 | transistors | met |
+| top.power_mw, converting (6.5 mW at typical) | 2.95 |  |  | transistors | met |
+| top.gain_error_db, model minus transistors at the tone (0.2 dB) | +0.002 | -0.030 | +0.005 | model and transistors | met |
+| top.model_err_dbfs, in-band error, 256 cycles | -53.4 | -57.7 | -54.3 | model | printed |
+| top.transistor_err_dbfs, in-band error, 256 cycles | -54.5 | -51.5 | -52.9 | transistors | printed |
+| model.sndr_peak_db, 10 mismatch samples a corner, worst (56 dB) | 63.3 | 63.3 | 63.3 | model | met |
+| model.sndr_peak_db, no mismatch (56 dB, own row) | 63.5 | 63.4 | 63.4 | model | met |
+| powerdown.idd_ua (5 uA at fast) | | | 2.67 | transistors, routed kos_digital | met |
+| settle.settle_ns, first integrator (12 ns at slow) | | 10.45 | | kos_int1 extracted | met |
+| flash.threshold_err_lsb, worst of 40 mismatch samples (0.25 LSB at slow) | | 0.095 | | schematic | met |
+| ladder.settle_ns (12 ns) | 3.49 | 4.55 | 2.80 | schematic | met |
 | stability.pm_deg (60 deg) | 66.8 | 65.8 | 66.9 | schematic | met |
 | stability.cm_pm_deg (45 deg) | 97.0 | 98.4 | 95.7 | schematic | met |
-| transfer.cancel_err_pct, b/(a g1) - 1 (0.5%, own row) | -0.036 | -0.012 | +0.045 | extracted | met |
+| transfer.cancel_err_pct, b/(a g1) - 1 (0.5%, own row) | -0.036 | -0.012 | +0.045 | kos_int1 extracted | met |
 | noise.noise_dbfs, estimate from .noise (-73 dBFS, own row) | -73.81 | -74.43 | -73.49 | schematic | met |
-| ota.dc_gain_db, through kos_int1 (60 dB, stretch) | 50.3 | 51.2 | 49.9 | extracted | stretch, not met |
+| ota.dc_gain_db, through kos_int1 (60 dB, stretch) | 50.3 | 51.2 | 49.9 | kos_int1 extracted | stretch, not met |
 
-The rows of the real-number model (sndr_peak, model_gain and the two in-band error powers), of the sequencer bench and of the logic's flow are not built yet. A single folded cascode does not reach the 60 dB stretch row at these supplies (doc/failures/kos_ota.md).
+The logic rows are judged once, with no process corner. The following table gives them from the same run.
 
-The first integrator is drawn in `layout/kos_int1.tcl` and signed off on its own by `signoff/kos_int1.toml`. The following table gives the figures of the same CI run.
+| Row (limit) | Figure | Status |
+|---|---|---|
+| sequencer.failures, self-checking bench around the model (0) | 0 | met |
+| sequencer.reset_unknowns, Icarus reset test (0) | 0 | met |
+| flow.violations, routed kos_digital (0) | 0 | met |
+| flow.slack_slow_ns, worst setup or hold, 5% derate (0 ns) | 0.364 ns | met |
+| flow.slack_fast_ns, worst setup or hold, 5% derate (0 ns) | 0.123 ns | met |
 
-| Check | Figure |
-|---|---|
-| DRC | no violation |
-| LVS | 92 devices and 26 ports match |
-| Extracted wiring | 1061 fF, no resistors |
-| integrator_settle at slow, extracted (12 ns) | 10.45 ns |
-| Area (bounding box) | 23541 um2 |
+A single folded cascode does not reach the 60 dB stretch row of the OTA gain at these supplies (`doc/failures/kos_ota.md`). The first integrator is drawn in `layout/kos_int1.tcl` and signed off on its own by `signoff/kos_int1.toml`: no DRC violation, an LVS match, integrator_settle 10.45 ns extracted at slow, and 23541 um2 (bounding box).
 
 ![Layout of kos_int1](doc/kos_int1_layout.png)
 
@@ -91,38 +94,11 @@ The following table gives the planted faults, each a patch applied to a copy of 
 | Fault | Caught by |
 |---|---|
 | `tests/faults/kos_int1_ci_column.patch`, one Ci unit of the kos_int1 array entered on the wrong half | LVS of kos_int1, OUTP and OUTN shorted |
-| `tests/faults/kos_int2_cb_unit.patch`, both Cb of kos_int2 drawn as plain units | cancellation at every corner, 1.02%, 1.03% and 1.10% at slow, typical and fast |
+| `tests/faults/kos_int2_cb_unit.patch`, both Cb of kos_int2 drawn as plain units | cancellation at every corner, 1.02% to 1.10% against 0.5% |
+| `tests/faults/kos_int2_ca_seven.patch`, the Ca array of kos_int2 drawn with seven units a side | the model's sndr_nominal at every corner, 52.1 to 52.2 dB against 56 dB |
+| `tests/faults/kos_digital_valid_early.patch`, the wake-up counter one count short, so VALID rises a cycle early | sequencer bench, 5 failed checks |
 
-The following table gives the supply current by block while converting at typical, from `python3 tb/supply_split.py`, which reran the deck of the typical top run of the same CI run to 1200 ns with a supply probe on each block, averaged from 640 ns to 1200 ns. kos_digital is co-simulated as RTL, so its own current is not in the figure.
-
-| Block | Current, uA | Power, mW |
-|---|---|---|
-| kos_int2 | 1011 | 1.21 |
-| kos_ladder | 759 | 0.91 |
-| kos_int1 | 359 | 0.43 |
-| kos_bias | 143 | 0.17 |
-| kos_flash | 114 | 0.14 |
-| kos_clockgen | 54 | 0.07 |
-| kos_latch (stage 1) | 17 | 0.02 |
-| output and control buffers, CLK input buffer | 2.3 | 0.003 |
-| whole macro at the supply pin | 2459 | 2.95 |
-
-The following table gives the supply current by block in power-down at fast (1.32 V, 85 C), from `python3 tb/supply_split.py`, which reran the deck of the powerdown run of the same CI run with a supply probe on each block, averaged over its second and third clock cycles. Here kos_digital is its kit-cell netlist. The block probes add up to 2.45 uA against 2.41 uA at the supply pin.
-
-| Block | Current, uA |
-|---|---|
-| CLK input buffer | 0.89 |
-| kos_digital | 0.48 |
-| kos_clockgen | 0.47 |
-| kos_int2 | 0.15 |
-| kos_ladder | 0.13 |
-| output and control buffers | 0.13 |
-| kos_flash | 0.10 |
-| kos_int1 | 0.05 |
-| kos_bias | 0.03 |
-| kos_latch (stage 1) | 0.01 |
-
-The top bench at typical converted the tone as shown below (the same CI run). `make convert` makes the same plot from a new run.
+The supply current by block, the power-down current by block, the wake-up and the CLK duty range are given in `doc/datasheet.rst`. The model's parameters against the plan's budgets, and the SNDR with each error term alone, are in `doc/model_budget.rst`. The top bench at typical converted the tone as shown below (the same CI run). `make convert` makes the same plot from a new run.
 
 ![Input and cancelled output at typical](doc/top_typical.png)
 
@@ -130,20 +106,23 @@ The block benches were also run outside CI at the crossings of supply, temperatu
 
 ## 5. Simulation cost
 
-CPU time is one ngspice thread a run. The following table gives the time of every run of the CI run of commit 1812fd5, from the time stamps of each run's deck and log (8 cores, at most 8 runs at a time).
+CPU time is one ngspice thread a run. The following table gives the time of every run of the same CI run, from the time stamps of each run's deck or command and its log (8 cores, at most 8 runs at a time).
 
 | Bench | Runs | CPU a run | CPU-minutes |
 |---|---|---|---|
-| top | 3 | 39.5 to 41.1 min | 120.4 |
-| flash, 40 mismatch samples at slow | 40 | 42 s (54 s at most) | 28.3 |
-| transfer | 3 | 58 s at most | 2.8 |
-| powerdown | 1 | 37 s | 0.6 |
-| stability, ota, ladder, noise, settle | 13 | 13 s at most | 1.3 |
+| top (transient, then the model's parameter runs and the model) | 3 | 32.0 to 32.9 min (31.3 to 32.1 in the transient) | 96.8 |
+| model, 10 mismatch samples a corner and one run without | 33 | 60 s (74 s at most) | 32.9 |
+| flash, 40 mismatch samples at slow | 40 | 13 s (16 s at most) | 8.4 |
+| transfer | 3 | 56 s at most | 2.6 |
+| powerdown | 1 | 40 s | 0.7 |
+| stability, ota, ladder, noise, settle | 13 | 12 s at most | 1.2 |
+| sequencer and flow benches | 2 | 1.4 s at most | 0.0 |
 | kos_int1 configuration (extraction, DRC, LVS, settle, layout fault) | 1 | | 0.5 |
-| circuit fault (transfer at every corner) | 3 | 64 s at most | 3.0 |
-| total | | | 156.9 |
+| faults: transfer and model at every corner, sequencer | 7 | 56 s at most | 4.5 |
+| total of the sign-off runs | | | 147.6 |
+| OpenROAD flow of kos_digital, in the build | 1 | 70 s | 1.2 |
 
-The top bench costs about twice its target of 20 CPU-minutes a corner, and it sets the wall time of CI. Its time goes into PSP evaluation of 718 MOS at about 170 accepted time points a clock cycle. The plan adds about 50 CPU-minutes for the model and 15 for the sequencer, flow and builds, which would take the sum to about 220 CPU-minutes, over the 200 that a machine with 2 cores allows, unless the top bench gets cheaper (`doc/failures/simulation_cost.md`).
+The top bench is the only one over its target (20 CPU-minutes a corner), and it sets the wall time of CI. Its time goes into PSP evaluation of 718 MOS at about 170 accepted time points a clock cycle (`doc/failures/simulation_cost.md`). The sum stays under the 200 CPU-minutes that a machine with 2 cores allows within CI's 120 minutes.
 
 ## 6. Files
 

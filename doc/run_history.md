@@ -35,3 +35,11 @@ Before that run, a top run at typical on the same circuit (`signoff sim signoff/
 ## 3. Stage 2 reworked, CI run of commit 1812fd5
 
 That CI run (`.ci/run` in a clean clone with an empty HOME, 42 minutes 44 seconds of wall time on 8 cores, 2562 s of it in `make test`) ended SIGNOFF PASS for kos_int1 and SIGNOFF OPEN for the modulator, with every failing item on `signoff/pending`. Its figures are the results tables of the README. Against the run of section 2, stage 2 has its own recycling OTA (kos_ota2) and a CMFB that shares in P2 (kos_cmfb2), kos_bias draws VBNC from a diode of the cascodes' length with a series resistor, Cb is 1.0% below a unit, and the top post reads the reference span a tenth of a period before each edge.
+
+## 4. Model, logic and datasheet, CI runs of commits 73524ae, 32eed29 and 0536680
+
+These runs added the real-number model (model bench, and the model beside the transistors in the top bench), the sequencer bench, the reset test, the OpenROAD flow of kos_digital with its timing bench, and the flash bench on a threshold search. The circuit of the modulator did not change.
+
+- 73524ae (`.ci/run` in a clean clone with an empty HOME, 2406 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and SIGNOFF FAIL for the modulator, because the model bench failed at slow, mismatch sample 8, where the OTA deck's operating point fell back to a transient one (`doc/failures/model.md`, section 2). Every other row was met, and all three faults of the modulator were caught.
+- 32eed29: the same deck with a `.nodeset` on the latches failed at slow, sample 10. The run was stopped after its model runs, before the top runs ended.
+- 0536680 (`.ci/run` in a clean clone with an empty HOME, 2179 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and for the modulator. At slow, sample 10, the OTA deck converged on its second start. Its figures are the results tables of the README and the datasheet.

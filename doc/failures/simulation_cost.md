@@ -45,4 +45,8 @@ The cost of a time point follows the number of MOS, because the PSP model costs 
 
 ## 5. Where it stands
 
-A whole top run (8.27 us, 290 clock cycles) took 39.5 to 41.1 CPU-minutes at the three corners in the CI run of commit 1812fd5, and 34 to 35 in runs of the same deck with `signoff sim` before it, against a target of 20. The top bench therefore sets the wall time of CI. The record is not shortened, because the tracking figure needs 256 samples after VALID and the band-limiting filter 97 more.
+A whole top run (8.27 us, 290 clock cycles) took 39.5 to 41.1 CPU-minutes at the three corners in the CI run of commit 1812fd5, and 34 to 35 in runs of the same deck with `signoff sim` before it, against a target of 20. The top bench therefore sets the wall time of CI.
+
+The tracking figure needs 256 clock cycles after VALID, which rises on the 23rd edge, so the record now ends at 8.0 us, three edges after the last one that the figures use (about 4% fewer cycles). The band-limiting filter runs inside those 256 samples, so it needs no more. The top bench is now a command that runs the same transient and then the model's parameter runs and the model at its corner. In the CI run of commit 0536680 the transient took 31.3 to 32.1 CPU-minutes at the three corners and the parameter runs with the model 40 to 45 s more, 32.0 to 32.9 CPU-minutes a run in all, with 147.6 CPU-minutes for the whole sign-off and 36 minutes of wall time.
+
+Three ways to a cheaper transient were tried and recorded above: the integration and tolerance options of section 3 (at most 28% less, and the slow corner then stopped with a timestep too small), fewer devices (section 4), and fewer cycles (this section). The target of 20 CPU-minutes needs about half the device evaluations of a clock cycle, which none of them reached, so the item stays listed in `signoff/pending` as `top_cost`.
