@@ -164,8 +164,10 @@ integrator from its OTA's DC gain, the slew loss from the OTA's bandwidth
 and slew rate, the stage-1 latch offset and the seven flash thresholds
 from a threshold search, the eight DAC levels from the ladder taps, and
 the input-referred noise of the first integrator from .noise (an
-estimate), all at the corner and mismatch sample of its run with kos_int1
-extracted. On the top bench's own input it agrees with the transistors on
+estimate), all at the corner and mismatch sample of its run. The transfer
+run simulates kos_int1 as extracted. The OTA and noise runs rebuild each
+integrator's P2 network from the schematic OTA, as the stability and noise
+benches do. On the top bench's own input it agrees with the transistors on
 the gain at the tone within ``top.gain_error_db`` of section 4.
 
 .. image:: datasheet/sndr_amplitude.png

@@ -94,7 +94,7 @@ XSAP   vdd 0 o1p  capb p1 p1b kos_bootswitch
 XSAN   vdd 0 o1n  canb p1 p1b kos_bootswitch
 XRAP   vdd 0 vcmo capb p2 p2b kos_bootswitch
 XRAN   vdd 0 vcmo canb p2 p2b kos_bootswitch
-XMAP   capt   p1e   vcmi  0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAP   capt   p1e   vcmi  0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ as the Ca top-plate switches of kos_int2
 XMAN   cant   p1e   vcmi  0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBP   capt   p2e   vcmi  0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBN   cant   p2e   vcmi  0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -52,7 +52,7 @@ CI runs `.ci/run`, which installs the Python packages, builds the logic, the flo
 
 ## 4. Results
 
-The following table gives the figures of the CI run of commit 0536680 (`.ci/run` in a clean clone with an empty HOME, 2026-12-21, 36 minutes on 8 cores), which ended SIGNOFF PASS for both configurations. The top, powerdown, transfer, settle and ota benches simulate kos_int1 as extracted from its layout (signoff's Magic extraction with wiring capacitance, parallel fingers merged) and every other block as its schematic with junction areas and wire estimates. In the top bench kos_digital is co-simulated from its RTL, and in the powerdown bench it is its routed kit-cell netlist. The stability, noise, flash and ladder benches simulate schematics only. The model takes its parameters from block runs of its own bench at each corner and mismatch sample, with kos_int1 extracted. `doc/datasheet.rst` gives the same run with its plots.
+The following table gives the figures of the CI run of commit 0536680 (`.ci/run` in a clean clone with an empty HOME, 2026-12-21, 36 minutes on 8 cores), which ended SIGNOFF PASS for both configurations. The top, powerdown, transfer, settle and ota benches simulate kos_int1 as extracted from its layout (signoff's Magic extraction with wiring capacitance, parallel fingers merged) and every other block as its schematic with junction areas and wire estimates. In the top bench kos_digital is co-simulated from its RTL, and in the powerdown bench it is its routed kit-cell netlist. The stability, noise, flash and ladder benches simulate schematics only. The model takes its parameters from block runs of its own bench at each corner and mismatch sample. The transfer deck runs kos_int1 as extracted and kos_int2 as schematic, the flash deck the latches on kos_ladder, and the OTA and noise decks rebuild each integrator's P2 network from the schematic OTA, as the stability and noise benches do. `doc/datasheet.rst` gives the same run with its plots.
 
 | Row (limit) | Typical | Slow | Fast | Circuit | Status |
 |---|---|---|---|---|---|

@@ -34,5 +34,6 @@ kos_digital now stops its own clock with PD in a kit NAND2 with an inverted inpu
 - The final report stalled in its layout-image step on the dummy loads of the clock tree (GUI-0111). The tree is now built with `-dont_use_dummy_load`, passed through CTS_ARGS with the same cluster size and buffer distance.
 - The first constraint file gave synthesis a clock period of 0, because the flow reads the period from a variable named `clk_period`. The file now sets that variable.
 - The kit's extraction rules hold one RC corner, so the slow and fast timing both read the same `6_final.spef`, with the 5% derate on top. The kit's Liberty corners are slow at 125 C and fast at -40 C, not the macro's -40 C and 85 C.
+- flow.violations counts the router's DRC and the antenna check, both rerun on `6_final.odb` by the flow bench. A run of the kit's KLayout DRC on `6_final.gds` while the flow was set up reported 15 items, all density and fill rules, which apply to the chip. They are not counted, and that DRC is not part of the bench.
 - The platform lists sg13g2_lgcp_1 as dont-use. The flow keeps the instance that the RTL places.
 - The routed netlist holds 95 cells (clock tree, a hold delay cell, port buffers) against about 20 after synthesis, so the power-down current at fast rose from 2.41 to 2.67 uA. The tree lies after the power-down clock gate and stands still in power-down.

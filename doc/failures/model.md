@@ -22,7 +22,7 @@ The transfer deck keeps the circuit and the cycle sequence of the transfer bench
 
 ## 2. Operating point of the OTA deck at one mismatch sample
 
-In the CI run of commit 73524ae the model bench failed at slow, mismatch sample 8: the OTA deck's operating point failed in gmin and source stepping, and ngspice fell back to a transient operating point, which the parameter runs reject because it can leave latches undecided. The eight latches that load the two integrators in that deck hold their SR stages in a bistable state with the strobe low. A `.nodeset` now starts every SR stage decided (Q low, QB at VDD). The same deck of that sample then converged in dynamic gmin stepping with no transient fallback, and gave 50.9 and 51.6 dB of gain and 0.59 and 1.24 ns for tau1 and tau2. In the next CI run (commit 32eed29) that start failed in the same way at slow, sample 10, which had converged without it. The two start states were then run on four decks: at the nominal slow corner and at typical, sample 1, both converged to the same operating point (tau2 equal to 1e-7, gain within 1e-6), while at slow, samples 8 and 10, each converged where the other fell back. The parameter run now retries a deck without its `.nodeset` when the first operating point falls back to a transient one, and keeps the first log beside the second. A shunt of 10 Gohm on every node (`rshunt`) also made both samples converge from either start, but it moved tau2 by 6% and the gain by 2.5% through the floating nodes of the CMFB capacitors, so it was not kept.
+In the CI run of commit 73524ae the model bench failed at slow, mismatch sample 8: the OTA deck's operating point failed in gmin and source stepping, and ngspice fell back to a transient operating point, which the parameter runs reject because it can leave latches undecided. The eight latches that load the two integrators in that deck hold their SR stages in a bistable state with the strobe low. A `.nodeset` now starts every SR stage decided (Q low, QB at VDD). The same deck of that sample then converged in dynamic gmin stepping with no transient fallback, and gave 50.9 and 51.6 dB of gain and 0.59 and 1.24 ns for tau1 and tau2. In the next CI run (commit 32eed29) that start failed in the same way at slow, sample 10, which had converged without it. The two start states were then run on four decks: at the nominal slow corner and at typical, sample 1, both converged to the same operating point (tau2 identical, the gains within 1e-6 of each other), while at slow, samples 8 and 10, each converged where the other fell back. The parameter run now retries a deck without its `.nodeset` when the first operating point falls back to a transient one, and keeps the first log beside the second. A shunt of 10 Gohm on every node (`rshunt`) also made both samples converge from either start, but it moved tau2 by 6% and the gain by 2.5% against the runs without it, so it was not kept. Its cause was not traced.
 
 ## 3. Stage-2 slew rate
 
