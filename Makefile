@@ -140,7 +140,7 @@ $(LAYOUT)/kos_int1.gds: layout/kos_int1.tcl
 
 # The benches simulate signoff's own Magic extraction with the fingers
 # of each MOS merged back into one device, which evaluates the model once
-# instead of once a finger (77 devices against 267).
+# instead of once a finger (81 devices against 271).
 $(LAYOUT)/kos_int1.pex.spice: $(LAYOUT)/kos_int1.gds layout/merge_fingers.py signoff/kos_int1.toml \
                             ip/kos_int1.spice ip/kos_ota.spice ip/kos_cmfb.spice ip/kos_bootswitch.spice
 	signoff extract signoff/kos_int1.toml kos_int1 -D merged= --to $(LAYOUT) --out build/signoff/kos_int1.extract

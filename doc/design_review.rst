@@ -299,3 +299,27 @@ table lists them.
        scale sine of Vr = VDD/2, and the row was tightened.
      - ``tests/test_noise.py`` (kT/C of 200 fF at 27 C over OSR 16 is
        -78.4 dBFS), noise bench at every corner.
+
+7. Review of the landed macro
+=============================
+
+The finding below is from the kosmash plan review, section 5 (review of
+the landed macro). The following table lists it with what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - XMF's oxide carried 1.78 to 2.19 V, and XMD's drain junction up
+       to 2.20 V.
+     - serious
+     - XMF's gate follows the bottom plate. XMD sits in an isolated
+       p-well on GOFF.
+     - Row ``bootswitch_stress`` and the planted fault
+       ``tests/faults/kos_bootswitch_ckb_gate.patch``.

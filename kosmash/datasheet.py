@@ -32,6 +32,7 @@ SOURCE = {
     "settle": "kos_int1 extracted",
     "transfer": "transistors, kos_int1 extracted",
     "ota": "kos_int1 extracted",
+    "stress": "transistors, kos_int1 extracted",
     "flash": "schematic",
     "ladder": "schematic",
     "stability": "schematic",

@@ -31,6 +31,7 @@ set cmfb_switch        {1.0     0.13    1}      ;# kos_cmfb XM1..XM12
 set cmfb_out_reset     {4.0     0.13    1}      ;# XM13..XM16
 set cmfb_cmc_reset     {1.0     0.13    1}      ;# XM17
 set boot_switch        {1.0     0.13    1}      ;# kos_bootswitch XMA..XME
+set boot_feed_gate     {1.0     0.13    1}      ;# XMG, XMH, which drive XMF's gate
 set boot_feed          {1.0     0.3     1}      ;# XMF
 set boot_main          {2.0     0.13    1}      ;# XMS
 
@@ -48,6 +49,8 @@ set strap_height       0.45     ;# Metal3 straps over the OTA rows
 set track_pitch        0.7      ;# Metal3 routing channels
 set track_width        0.3
 set cap_gap            2.0      ;# Metal5 gap between MIM units, wide for little edge coupling
+set iso_hole           0.4      ;# NWell ring clear of isolated p-well Activ (nmosi.c 0.39)
+set iso_ring           1.25     ;# ring and nBuLay outer edge beyond that Activ (nmosi.b 1.24)
 
 drc off
 crashbackups stop
@@ -425,8 +428,9 @@ proc strap {row net} {
 # which must not overlap in x.
 #
 # devices: {type x w l drain gate source flip well}; flip mirrors the device
-# so that its drain is on the right. reach: {group:NET {x ...}} stretches a
-# track to those x, where other layers land on it.
+# so that its drain is on the right. An NMOS with a well net sits in its own
+# p-well on that net. reach: {group:NET {x ...}} stretches a track to those
+# x, where other layers land on it.
 
 proc cut {n x y} {
     square via$n $x $y 0.2
@@ -465,6 +469,53 @@ proc tie_stub_x {x1 x2 y1 y2 net} {
     error "no free place for the $net tie stub between x = $x1 and $x2"
 }
 
+# Isolated p-well of an NMOS: a p+ tap beside the outer terminal on the
+# well net, strapped to it on Metal1, then an NWell ring over nBuLay around
+# both. Returns the Activ box and the height of the ring's n+ tie, which
+# runs along the bottom side.
+proc isolate {x yc w nf pitch terminals well} {
+    global iso_hole iso_ring
+    set half_width [expr {$nf * $pitch / 2.0 + 0.15}]
+    lassign [lrange $terminals 0 1] x_first first
+    lassign [lrange $terminals end-1 end] x_last last
+    if {$first eq $well} {
+        set xt $x_first
+    } elseif {$last eq $well} {
+        set xt $x_last
+    } else {
+        error "no outer terminal of the NMOS at x = $x is on its well net $well"
+    }
+    set side [expr {$xt < $x ? -1 : 1}]
+
+    # p+ tap
+    set inner [expr {$x + $side * ($half_width + 0.3)}]
+    set outer [expr {$inner + $side * 0.3}]
+    set half_height [expr {$w / 2.0}]
+    rect psd $inner [expr {$yc - $half_height}] $outer [expr {$yc + $half_height}]
+    rect psc [expr {$inner + $side * 0.07}] [expr {$yc - $half_height + 0.15}] [expr {$outer - $side * 0.07}] [expr {$yc + $half_height - 0.15}]
+    rect m1 $inner [expr {$yc - $half_height + 0.05}] $outer [expr {$yc + $half_height - 0.05}]
+    rect m1 [expr {$xt - $side * 0.055}] [expr {$yc - $half_height + 0.2}] $outer [expr {$yc + $half_height - 0.2}]
+
+    # ring and buried layer
+    set ax1 [expr {min($x - $half_width, $outer)}]
+    set ax2 [expr {max($x + $half_width, $outer)}]
+    set ay1 [expr {$yc - $half_height}]
+    set ay2 [expr {$yc + $half_height}]
+    set x1 [expr {$ax1 - $iso_ring}]
+    set x2 [expr {$ax2 + $iso_ring}]
+    set y1 [expr {$ay1 - $iso_ring}]
+    set y2 [expr {$ay2 + $iso_ring}]
+    rect nwell $x1 $y1 $x2 [expr {$ay1 - $iso_hole}]
+    rect nwell $x1 [expr {$ay2 + $iso_hole}] $x2 $y2
+    rect nwell $x1 $y1 [expr {$ax1 - $iso_hole}] $y2
+    rect nwell [expr {$ax2 + $iso_hole}] $y1 $x2 $y2
+    rect dnwell $x1 $y1 $x2 $y2
+
+    set y_tie [expr {$ay1 - ($iso_hole + $iso_ring) / 2.0}]
+    tap n [expr {$ax1 - 0.5}] [expr {$ax2 + 0.5}] $y_tie
+    return [list $ax1 $ax2 $y2 $y_tie]
+}
+
 proc track_lines {entries base} {
     global track_pitch
     set lines [dict create]
@@ -480,6 +531,7 @@ proc track_lines {entries base} {
 
 proc switch_band {y0 devices chan ngate pgate reach} {
     global track_pitch track_width stubs
+    set isolated {}
     set stubs {}
     set points [dict create]
     set nx {}
@@ -544,6 +596,9 @@ proc switch_band {y0 devices chan ngate pgate reach} {
                 cut 2 $xg $yt
                 dict lappend points n:$gate $xg
             }
+            if {$well ne ""} {
+                lappend isolated [isolate $x $yc $w $nf $pitch $terminals $well]
+            }
         } else {
             set yc [expr {$y_ptop - $w / 2.0}]
             place_mos p $w $l $nf 0 1 100 $x $yc $orient
@@ -579,6 +634,23 @@ proc switch_band {y0 devices chan ngate pgate reach} {
         cut 1 $xt $y_ptap
         cut 2 $xt $yt
         dict lappend points chan:VSS $xt
+    }
+
+    # The isolation rings sit on VDD. nBuLay must stay 0.5 um clear of the
+    # substrate tie (NBL.f), which the NMOS row height has to allow.
+    foreach ring $isolated {
+        lassign $ring x1 x2 y_buried y_tie
+        if {$y_buried > $y_ptap - 0.65} {
+            error "nBuLay between x = $x1 and $x2 comes too close to the substrate tie"
+        }
+        set x1 [expr {$x1 - 0.5}]
+        set x2 [expr {$x2 + 0.5}]
+        set yt [dict get $ctracks VDD]
+        set xt [tie_stub_x $x1 $x2 [expr {$yt - 0.15}] [expr {$y_tie + 0.15}] VDD]
+        stub $xt [expr {$yt - 0.15}] [expr {$y_tie + 0.15}] VDD
+        cut 1 $xt $y_tie
+        cut 2 $xt $yt
+        dict lappend points chan:VDD $xt
     }
 
     # one well and tie for each run of nearby PMOS on the same well net
@@ -657,6 +729,7 @@ set array_half  [expr {3 * $cap_pitch + $plate / 2.0}]
 
 set x_p1b       [expr {-$array_half - 4.0}]     ;# band-to-band clock lines left of the array
 set x_p2        [expr {-$array_half - 5.0}]
+set x_p1        [expr {-$array_half - 6.0}]
 set vdd_ring_x  [expr {$array_half + 7.5}]      ;# centre lines of the supply rings
 set vss_ring_x  [expr {$array_half + 10.5}]
 set ring_width  2.0
@@ -814,7 +887,9 @@ foreach side {-1 1} {
 # input band: bootstrapped switches, DAC switches and decode
 #==============================================================================
 # Each half (P shown, N mirrored) has kos_bootswitch and the DAC pair.
-# Bootstrap nets carry the half's suffix, as BT_P.
+# Bootstrap nets carry the half's suffix, as BT_P. XMD has its p-well on
+# GOFF, because its drain sits on the boosted gate, and a junction to the
+# substrate would see VDD + IN.
 
 proc mirror_devices {devices names} {
     set mirrored {}
@@ -829,29 +904,33 @@ proc mirror_devices {devices names} {
 
 lassign $boot_switch wb lb
 lassign $boot_feed wbf lbf
+lassign $boot_feed_gate wg lg
 lassign $boot_main wm lm
 lassign $dac_pswitch wdp ldp fdp
 lassign $dac_nswitch wdn ldn
 
 set input_half [list \
-    [list n -19.0 $wb $lb BB_P   P1B    VSS    0 {}] \
-    [list n -17.0 $wb $lb GOFF_P P1B    VSS    0 {}] \
-    [list n -15.0 $wb $lb GATE_P VDD    GOFF_P 0 {}] \
+    [list n -25.0 $wb $lb BB_P   P1B    VSS    0 {}] \
+    [list n -23.0 $wg $lg FG_P   P1     BB_P   0 {}] \
+    [list n -21.0 $wb $lb GOFF_P P1B    VSS    0 {}] \
+    [list n -17.0 $wb $lb GATE_P VDD    GOFF_P 0 GOFF_P] \
     [list n -13.0 $wb $lb BB_P   GATE_P INP    0 {}] \
     [list n -11.0 $wm $lm CSPB   GATE_P INP    0 {}] \
     [list n  -7.0 $wdn $ldn CSPB SELPN  VREFN  0 {}] \
-    [list p -18.0 $wb $lb BT_P   GATE_P VDD    0 BT_P] \
-    [list p -16.0 $wbf $lbf GATE_P P1B  BT_P   0 BT_P] \
+    [list p -20.0 $wb $lb BT_P   GATE_P VDD    0 BT_P] \
+    [list p -18.0 $wbf $lbf GATE_P FG_P BT_P   0 BT_P] \
+    [list p -12.0 $wg $lg FG_P   P1     VDD    0 VDD] \
     [list p  -9.0 $wdp $ldp CSPB SELPP  VREFP  0 VDD $fdp]]
 set input_names {_P _N INP INN CSPB CSNB SELPN SELNN SELPP SELNP}
 set input_devices [concat $input_half [mirror_devices $input_half $input_names]]
 
-set input_chan  {VSS VDD CSPB|CSNB INP|INN BB_P|BB_N GATE_P|GATE_N GOFF_P|GOFF_N BT_P|BT_N VREFP VREFN}
-set input_ngate {P1B VDD GATE_P|GATE_N SELPN|SELNN}
-set input_pgate {GATE_P|GATE_N P1B SELPP|SELNP P2 Y1 Y1B}
+set input_chan  {VSS VDD CSPB|CSNB INP|INN BB_P|BB_N GATE_P|GATE_N GOFF_P|GOFF_N BT_P|BT_N FG_P|FG_N VREFP VREFN}
+set input_ngate {P1B P1 VDD GATE_P|GATE_N SELPN|SELNN}
+set input_pgate {GATE_P|GATE_N FG_P|FG_N P1 SELPP|SELNP P2 Y1 Y1B}
 
 set x_gate       11.75          ;# bootstrap gate jumper
-set x_boost      26.0           ;# boost capacitor
+set x_feed_gate  14.75          ;# jumper of XMF's gate
+set x_boost      31.0           ;# boost capacitor
 set input_top    [expr {$array_bot - 1.0}]
 set input_bottom [expr {$input_top - [band_height $input_chan $input_ngate $input_pgate \
     [expr {max($wb, $wm, $wdn)}] [expr {max($wb, $wdp)}]]}]
@@ -885,8 +964,10 @@ set reach [dict create \
     chan:GATE_P [list -$x_gate] chan:GATE_N [list $x_gate] \
     n:GATE_P [list -$x_gate] n:GATE_N [list $x_gate] \
     p:GATE_P [list -$x_gate] p:GATE_N [list $x_gate] \
+    chan:FG_P [list -$x_feed_gate] chan:FG_N [list $x_feed_gate] \
+    p:FG_P [list -$x_feed_gate] p:FG_N [list $x_feed_gate] \
     n:VDD [list -$vdd_ring_x $vdd_ring_x] \
-    n:P1B [list -$edge_x] p:P1B [list $x_p1b] \
+    n:P1B [list -$edge_x] n:P1 [list $x_p1] p:P1 [list $x_p1] \
     p:P2 [list -$edge_x]]
 foreach {cell x orient pins} $decode {
     set sign [expr {$orient eq "h" ? -1 : 1}]
@@ -930,7 +1011,7 @@ foreach side {-1 1} {
     }
 }
 
-# gate jumper and boost capacitor of each bootstrapped switch
+# gate jumpers and boost capacitor of each bootstrapped switch
 lassign $cap_boost wc lc
 set boost_plate [expr {$wc / 2.0 + 0.6}]
 set boost_y [expr {([track $input_band chan BB_P] + [track $input_band chan BT_P]) / 2.0}]
@@ -939,6 +1020,11 @@ foreach {side suffix} {-1 P 1 N} {
     set ys [list [track $input_band chan GATE_$suffix] [track $input_band n GATE_$suffix] \
         [track $input_band p GATE_$suffix]]
     vbar m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+    foreach y $ys {via 3 $x $y}
+
+    set x [expr {$side * $x_feed_gate}]
+    set ys [list [track $input_band chan FG_$suffix] [track $input_band p FG_$suffix]]
+    vbar m4 $x [lindex $ys 1] [lindex $ys 0] 0.4
     foreach y $ys {via 3 $x $y}
 
     set x [expr {$side * $x_boost}]
@@ -1037,9 +1123,13 @@ foreach {side net} {-1 CSPT 1 CSNT} {
 }
 
 # clock lines from the input band
-vbar m4 $x_p1b [track $input_band p P1B] [track $vg_band p P1B] 0.4
-foreach y [list [track $input_band n P1B] [track $input_band p P1B] [track $vg_band p P1B]] {
+vbar m4 $x_p1b [track $input_band n P1B] [track $vg_band p P1B] 0.4
+foreach y [list [track $input_band n P1B] [track $vg_band p P1B]] {
     via 3 $x_p1b $y
+}
+vbar m4 $x_p1 [track $input_band p P1] [track $vg_band n P1] 0.4
+foreach y [list [track $input_band p P1] [track $input_band n P1] [track $vg_band n P1]] {
+    via 3 $x_p1 $y
 }
 vbar m4 $x_p2 [track $input_band p P2] [track $vg_band n P2] 0.4
 foreach y [list [track $input_band p P2] [track $vg_band n P2]] {

@@ -41,7 +41,7 @@ The cost of a time point follows the number of MOS, because the PSP model costs 
 
 - Each latch draws its SR stage from its own transistors instead of six kit cells (37 to 26 MOS a latch), and the flash decode is six NOR2 gates and two inverters.
 - The clock generator's enable flop became a kit latch with reset and an inverter (12 MOS fewer).
-- Signoff's Magic extraction splits kos_int1 into 267 fingers, and `layout/merge_fingers.py` merges parallel fingers back into 77 devices before the benches simulate it. The settle bench at slow gave 10.76 ns on the split netlist and 10.60 ns on the merged one.
+- Signoff's Magic extraction splits kos_int1 into 271 fingers, and `layout/merge_fingers.py` merges parallel fingers back into 81 devices before the benches simulate it. When the cell had 267 fingers and 77 devices, the settle bench at slow gave 10.76 ns on the split netlist and 10.60 ns on the merged one.
 
 ## 5. Where it stands
 
