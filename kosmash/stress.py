@@ -14,16 +14,13 @@ its source or drain.
 
 import os
 import re
-import struct
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kosmash.top_bench import KIT_SPICE, kit_cells
-from kosmash.model_params import LOG_ERROR
+from kosmash.top_bench import BenchError, simulate, write_kit_cells, write_run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tb" / "stress.sp"
@@ -301,32 +298,14 @@ def report(devices, vectors, limit=LIMIT_V):
 # ------------------------------------------------------------------
 
 def compose(header, netlist, folder):
-    """Run deck: title, header, cells, kit cells, tb/stress.sp, the saves."""
+    """Run deck of tb/stress.sp, which includes the saves before its .end."""
     text = DECK.read_text().splitlines()
-    sources = [DECK] + [ROOT / path for path in re.findall(r'^\.include\s+"\$ROOT/(\S+\.spice)"',
-                                                           DECK.read_text(), re.MULTILINE)]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICE
-    (folder / "kit_cells.spice").write_text(kit_cells(netlist, sources, kit))
+    write_kit_cells(netlist, DECK, folder)
     body = "\n".join(text[1:]).replace("$ROOT", str(ROOT))
     body, ends = re.subn(r"^\.end\s*$", f".include {SAVES}\n.end", body, count=1, flags=re.MULTILINE)
     if not ends:
         raise StressError(f"{DECK}: no .end line")
-    deck = folder / "stress.sp"
-    deck.write_text(f"{text[0]}\n.include {header}\n.include {netlist}\n.include kit_cells.spice\n{body}\n")
-    return deck
-
-
-def simulate(deck, folder):
-    log = folder / "stress.log"
-    with open(log, "w") as output:
-        status = subprocess.call(["ngspice", "-b", deck.name], cwd=folder,
-                                 stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
-    if status != 0 or failures:
-        shown = "; ".join(failures[:3]) or f"exit status {status}"
-        raise StressError(f"ngspice failed on {deck.name}: {shown}")
-    return text
+    return write_run_deck(folder / "stress.sp", text[0], header, netlist, body)
 
 
 def main(argv=None):
@@ -344,7 +323,7 @@ def main(argv=None):
         (folder / SAVES).write_text(save_lines(devices))
         simulate(deck, folder)
         print(report(devices, read_raw(folder / RAW)))
-    except (StressError, OSError) as error:
+    except (StressError, BenchError, OSError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
     return 0

@@ -71,8 +71,23 @@ def kit_cells(netlist, sources, kit_spice):
     return "\n\n".join(blocks) + "\n"
 
 
+def write_kit_cells(netlist, deck, folder):
+    """kit_cells.spice in folder: the kit cells that deck and its $ROOT
+    includes place and the netlist does not define."""
+    sources = [deck] + [ROOT / path for path in re.findall(r'^\.include\s+"\$ROOT/(\S+\.spice)"',
+                                                           deck.read_text(), re.MULTILINE)]
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICE
+    (folder / "kit_cells.spice").write_text(kit_cells(netlist, sources, kit))
+
+
+def write_run_deck(path, title, header, netlist, body):
+    """Run deck: title, header, cells, kit cells, then the bench's body."""
+    path.write_text(f"{title}\n.include {header}\n.include {netlist}\n.include kit_cells.spice\n{body}\n")
+    return path
+
+
 def compose(header, netlist, folder):
-    """Run deck: title, header, cells, then tb/top.sp with its own paths.
+    """Run deck of tb/top.sp with its own paths.
 
     signoff's netlist holds the listed cells and the kit cells inside them.
     The kit cells that the macro and the testbench place at their own level
@@ -83,21 +98,17 @@ def compose(header, netlist, folder):
         raise BenchError(f"{COSIM}: co-simulation image missing; run make first")
     # each run gets its own copy of the image, as signoff gives its decks
     shutil.copy(COSIM, folder / "kos_digital.vvp")
-    sources = [DECK] + [ROOT / path for path in re.findall(r'^\.include\s+"\$ROOT/(\S+\.spice)"',
-                                                           DECK.read_text(), re.MULTILINE)]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICE
-    (folder / "kit_cells.spice").write_text(kit_cells(netlist, sources, kit))
+    write_kit_cells(netlist, DECK, folder)
 
     body = "\n".join(text[1:])
     body = body.replace('"$ROOT/build/rtl/kos_digital.vvp"', '"./kos_digital.vvp"')
     body = body.replace("$ROOT", str(ROOT))
-    deck = folder / "top.sp"
-    deck.write_text(f"{text[0]}\n.include {header}\n.include {netlist}\n.include kit_cells.spice\n{body}\n")
-    return deck
+    return write_run_deck(folder / "top.sp", text[0], header, netlist, body)
 
 
 def simulate(deck, folder):
-    log = folder / "top.log"
+    """Run ngspice on deck in folder; its output goes to the deck's .log."""
+    log = folder / f"{deck.stem}.log"
     with open(log, "w") as output:
         status = subprocess.call(["ngspice", "-b", deck.name], cwd=folder,
                                  stdout=output, stderr=subprocess.STDOUT)

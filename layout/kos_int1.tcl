@@ -469,6 +469,20 @@ proc tie_stub_x {x1 x2 y1 y2 net} {
     error "no free place for the $net tie stub between x = $x1 and $x2"
 }
 
+# Stub from a tie at y_tie, found between x1 and x2, to the net's channel
+# track of the band being drawn
+proc tie_to_track {x1 x2 y_tie net} {
+    upvar ctracks ctracks points points
+    set yt [dict get $ctracks $net]
+    set ya [expr {min($yt, $y_tie) - 0.15}]
+    set yb [expr {max($yt, $y_tie) + 0.15}]
+    set xt [tie_stub_x $x1 $x2 $ya $yb $net]
+    stub $xt $ya $yb $net
+    cut 1 $xt $y_tie
+    cut 2 $xt $yt
+    dict lappend points chan:$net $xt
+}
+
 # Isolated p-well of an NMOS: a p+ tap beside the outer terminal on the
 # well net, strapped to it on Metal1, then an NWell ring over nBuLay around
 # both. Returns the Activ box and the height of the ring's n+ tie, which
@@ -628,12 +642,7 @@ proc switch_band {y0 devices chan ngate pgate reach} {
         set x1 [expr {[tcl::mathfunc::min {*}$nx] - 1.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$nx] + 1.2}]
         tap p $x1 $x2 $y_ptap
-        set yt [dict get $ctracks VSS]
-        set xt [tie_stub_x $x1 $x2 [expr {$yt - 0.15}] [expr {$y_ptap + 0.15}] VSS]
-        stub $xt [expr {$yt - 0.15}] [expr {$y_ptap + 0.15}] VSS
-        cut 1 $xt $y_ptap
-        cut 2 $xt $yt
-        dict lappend points chan:VSS $xt
+        tie_to_track $x1 $x2 $y_ptap VSS
     }
 
     # The isolation rings sit on VDD. nBuLay must stay 0.5 um clear of the
@@ -643,14 +652,7 @@ proc switch_band {y0 devices chan ngate pgate reach} {
         if {$y_buried > $y_ptap - 0.65} {
             error "nBuLay between x = $x1 and $x2 comes too close to the substrate tie"
         }
-        set x1 [expr {$x1 - 0.5}]
-        set x2 [expr {$x2 + 0.5}]
-        set yt [dict get $ctracks VDD]
-        set xt [tie_stub_x $x1 $x2 [expr {$yt - 0.15}] [expr {$y_tie + 0.15}] VDD]
-        stub $xt [expr {$yt - 0.15}] [expr {$y_tie + 0.15}] VDD
-        cut 1 $xt $y_tie
-        cut 2 $xt $yt
-        dict lappend points chan:VDD $xt
+        tie_to_track [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] $y_tie VDD
     }
 
     # one well and tie for each run of nearby PMOS on the same well net
@@ -670,12 +672,7 @@ proc switch_band {y0 devices chan ngate pgate reach} {
         set x2 [expr {$xb + 1.2}]
         tap n $x1 $x2 $y_ntap
         rect nwell [expr {$x1 - 0.5}] [expr {$y_ntap - 0.5}] [expr {$x2 + 0.5}] [expr {$y_ptop + 0.31}]
-        set yt [dict get $ctracks $well]
-        set xt [tie_stub_x $x1 $x2 [expr {$y_ntap - 0.15}] [expr {$yt + 0.15}] $well]
-        stub $xt [expr {$y_ntap - 0.15}] [expr {$yt + 0.15}] $well
-        cut 1 $xt $y_ntap
-        cut 2 $xt $yt
-        dict lappend points chan:$well $xt
+        tie_to_track $x1 $x2 $y_ntap $well
     }
 
     # tracks
