@@ -135,7 +135,7 @@ The corners of the sign-off are typical (tt, 1.2 V, 27 C), slow (ss,
 =============================
 
 The following table gives every row of the sign-off at each corner, from
-the CI run of commit 0536680 (2026-12-21). The last column says what was simulated. "kos_int1 extracted"
+the CI run of commit 8bb0c41 (2026-12-22). The last column says what was simulated. "kos_int1 extracted"
 means the drawn first integrator as extracted from its layout (wiring
 capacitance, parallel fingers merged), with every other block as its
 schematic with junction areas and wire estimates. The model's parameters
@@ -153,7 +153,7 @@ periodic noise analysis and its devices are silent in transient.
 
 The plot below shows the SNDR in the 1.1 MHz band against the input
 amplitude, from the real-number model with each mismatch sample's
-parameters at the corner with the lowest peak (the CI run of commit 0536680 (2026-12-21)). The tone lies
+parameters at the corner with the lowest peak (the CI run of commit 8bb0c41 (2026-12-22)). The tone lies
 at bin 61 of 8192 (262 kHz), so its third harmonic stays in band. Each
 point averages four records of the tone at different phases, because the
 quantization error of this loop is tonal.
@@ -190,7 +190,7 @@ The level is the power in each bin against a full-scale sine.
 
 The plot below shows the differential output of the drawn first
 integrator, extracted, after a full-scale step at the start of P2, at
-slow (ss, 1.08 V, -40 C), from the settle bench of the CI run of commit 0536680 (2026-12-21). The lower
+slow (ss, 1.08 V, -40 C), from the settle bench of the CI run of commit 8bb0c41 (2026-12-22). The lower
 panel gives the distance from the final value in percent of the step, with
 the 0.1% line dashed and 12 ns dotted.
 
@@ -226,7 +226,7 @@ then counts clock cycles as the following table gives.
      - 625 ns at 35.2 MHz
 
 The plot below shows a wake-up at typical on transistors (top bench of
-the CI run of commit 0536680 (2026-12-21)). ``top.wake_ns`` is measured from the PD crossing at VDD/2 to
+the CI run of commit 8bb0c41 (2026-12-22)). ``top.wake_ns`` is measured from the PD crossing at VDD/2 to
 VALID and is given at every corner in section 4.
 
 .. image:: datasheet/wakeup.png
@@ -237,10 +237,10 @@ VALID and is given at every corner in section 4.
 The supply power while converting is ``top.power_mw`` in section 4. The
 following table gives the supply current by block at typical, from
 ``tb/supply_split.py``, which reran the deck of the typical top run of the
-CI run of commit 1812fd5 to 1200 ns with a supply probe on each block and
-averaged from 640 ns to 1200 ns (transistors, kos_int1 extracted). The
-analog blocks have not changed since that run. kos_digital is co-simulated
-as RTL there, so its own current is not in the table.
+CI run of commit 8bb0c41 (2026-12-22) to 1200 ns with a supply probe on
+each block and averaged from 640 ns to 1200 ns (transistors, kos_int1
+extracted). kos_digital is co-simulated as RTL there, so its own current is
+not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +250,8 @@ as RTL there, so its own current is not in the table.
      - Current (uA)
      - Power (mW)
    * - kos_int2
-     - 1011
-     - 1.21
+     - 1013
+     - 1.22
    * - kos_ladder
      - 759
      - 0.91
@@ -262,10 +262,10 @@ as RTL there, so its own current is not in the table.
      - 143
      - 0.17
    * - kos_flash
-     - 114
+     - 115
      - 0.14
    * - kos_clockgen
-     - 54
+     - 56
      - 0.07
    * - kos_latch (stage 1)
      - 17
@@ -274,8 +274,8 @@ as RTL there, so its own current is not in the table.
      - 2.3
      - 0.003
    * - whole macro at the supply pin
-     - 2459
-     - 2.95
+     - 2464
+     - 2.96
 
 10. Power-down current
 ======================
@@ -286,9 +286,9 @@ its own source, is ``powerdown.idd_ua`` in section 4 (transistors, fast,
 clock tree and hold buffers of the flow, which lie after its power-down
 clock gate. The following table gives the current by block, from
 ``tb/supply_split.py``, which reran the deck of the powerdown run of
-the CI run of commit 0536680 (2026-12-21) with a supply probe on each block and averaged over its second
-and third clock cycles. The block probes add up to 2.71 uA against
-2.67 uA at the supply pin.
+the CI run of commit 8bb0c41 (2026-12-22) with a supply probe on each block and averaged over its second
+and third clock cycles. The block probes add up to 2.75 uA against
+2.71 uA at the supply pin.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +303,7 @@ and third clock cycles. The block probes add up to 2.71 uA against
    * - kos_clockgen
      - 0.47
    * - kos_int2
-     - 0.15
+     - 0.19
    * - kos_ladder
      - 0.13
    * - output and control buffers
@@ -311,7 +311,7 @@ and third clock cycles. The block probes add up to 2.71 uA against
    * - kos_flash
      - 0.10
    * - kos_int1
-     - 0.05
+     - 0.06
    * - kos_bias
      - 0.03
    * - kos_latch (stage 1)
@@ -325,7 +325,7 @@ phase, with about 0.5 ns of non-overlap between them. Both phases must keep
 12 ns for the integrators to settle. The following table gives the CLK duty
 cycle range (CLK high time over the period, at 35.2 MHz) for which each
 phase keeps 12 ns, from the clockgen bench (schematic), which ``make datasheet``
-ran with ``signoff sim`` at each corner on the circuit of commit 0536680.
+ran with ``signoff sim`` at each corner on the circuit of commit 8bb0c41.
 
 .. include:: datasheet/clock.rst
 
@@ -360,10 +360,10 @@ quantization error with second-order shaping.
 The first integrator (kos_int1) is drawn in Magic Tcl from the kit's device
 generators: the OTA, the CMFB and a common-centroid array of cap_cmim units
 for Cs1 and Ci1. Signoff's own checks of the drawn cell (``signoff/kos_int1.toml``,
-the CI run of commit 0536680) found no DRC violation and an LVS match, and its Magic
+the CI run of commit 8bb0c41) found no DRC violation and an LVS match, and its Magic
 extraction (wiring capacitance only, parallel fingers merged) is what every
 bench with "kos_int1 extracted" in section 4 simulates. The bounding box is
-23541 um2. The plot below shows the layout.
+23805 um2. The plot below shows the layout.
 
 .. image:: kos_int1_layout.png
 
@@ -381,7 +381,7 @@ following table lists what is not met, with where it is recorded.
      - Figure
      - Record
    * - OTA DC gain of 60 dB, extracted (stretch row)
-     - 49.9 to 51.2 dB in the CI run of commit 0536680 (2026-12-21)
+     - 49.9 to 51.2 dB in the CI run of commit 8bb0c41 (2026-12-22)
      - A single folded cascode does not reach it at these supplies
        (``doc/failures/kos_ota.md``, section 5)
    * - Settling at ss, 85 C, 1.08 V, outside the specified slow corner
@@ -392,5 +392,5 @@ following table lists what is not met, with where it is recorded.
        (``make crossings``)
      - ``doc/crossings.rst``
    * - CPU time of one top bench run
-     - 32.0 to 32.9 CPU-minutes against the plan's 20
+     - 23.7 to 25.7 CPU-minutes against the plan's 20
      - ``doc/failures/simulation_cost.md``

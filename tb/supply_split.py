@@ -25,8 +25,14 @@ def split_deck(deck, window, stop_ns):
     end = deck.find(".ends", start)
     if start < 0 or end < 0:
         raise ValueError("the deck holds no kos_modulator")
-    lines, blocks = [], []
+    joined = []
     for line in deck[start:end].splitlines():
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line)
+    lines, blocks = [], []
+    for line in joined:
         words = line.split()
         if line[:1].upper() == "X" and "VDD" in words[1:]:
             name = words[0].lower()

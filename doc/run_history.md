@@ -43,3 +43,11 @@ These runs added the real-number model (model bench, and the model beside the tr
 - 73524ae (`.ci/run` in a clean clone with an empty HOME, 2406 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and SIGNOFF FAIL for the modulator, because the model bench failed at slow, mismatch sample 8, where the OTA deck's operating point fell back to a transient one (`doc/failures/model.md`, section 2). Every other row was met, and all three faults of the modulator were caught.
 - 32eed29: the same deck with a `.nodeset` on the latches failed at slow, sample 10. The run was stopped after its model runs, before the top runs ended.
 - 0536680 (`.ci/run` in a clean clone with an empty HOME, 2179 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and for the modulator. At slow, sample 10, the OTA deck converged on its second start. Its figures are the results tables of the README and the datasheet.
+
+## 5. Bootstrapped switch within 1.6 V, CI runs of commits 6930a7e, d756710 and 8bb0c41
+
+These runs added the stress bench (row `bootswitch_stress`) and the mended kos_bootswitch (`doc/failures/kos_bootswitch.md`), with kos_int1 redrawn around it.
+
+- 6930a7e (`.ci/run` in a clean clone with an empty HOME, 1637 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and SIGNOFF FAIL for the modulator, because its new planted fault gave no value. The fault patched only ip/kos_bootswitch.spice, so the unchanged extraction of kos_int1 no longer matched its schematic. Every row was met. The fault now patches the layout script too and rebuilds the layout. This commit was amended into d756710 and is not in the history.
+- d756710 (`.ci/run` in a clean clone with an empty HOME, 1988 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and for the modulator, with all four faults caught.
+- 8bb0c41 (`.ci/run` in a clean clone with an empty HOME, 1922 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and for the modulator. It changed only the Python of the top and stress benches and the Tcl of the layout, which writes the same GDS, and every figure equals that of d756710. Its figures are the results tables of the README and the datasheet.

@@ -14,7 +14,7 @@ The stress bench (`python3 -m kosmash.stress`, row `bootswitch_stress`) takes th
 
 XMF's gate now comes from FG, an inverter of CK (XMH to VDD, XMG to the bottom plate BB), so it sits at VDD while CK is low and follows the bottom plate while CK is high. XMD now sits in an isolated p-well, nBuLay under an NWell ring on VDD, tied to its source GOFF, so its drain junction carries GATE - GOFF. In the drawn kos_int1 the isolated well follows the kit's nmosi and NBL rules. The boost capacitors moved out to x = 31 um, and the input band grew by three tracks (2.1 um), which took the cell from 23,541 to 23,805 um2.
 
-The following table gives the same bench on the mended switch, from `signoff sim` runs of 2026-12-22 before the commit, with kos_int1 extracted.
+The following table gives the same bench on the mended switch, from `signoff sim` runs of 2026-12-22 before the commit, with kos_int1 extracted. The CI runs of commits d756710 and 8bb0c41 gave the same figures.
 
 | Corner | device_v | Worst device |
 |---|---|---|
@@ -28,4 +28,12 @@ The isolated well's own junctions (p-well to nBuLay, nBuLay to substrate) are no
 
 ## 2. Boost lost to the new gate driver
 
-In a run of one switch at typical (100 fF boost capacitor, 200 fF load, 2.2 MHz sine through 100 ohm), the gate overdrive of the main switch in the middle of the on phase fell from 1.09 V to 1.05 V. When CK rises, XMG empties FG into the bottom plate while XMB still holds BT at VDD, so the boost capacitor starts its boost at 1.14 V instead of 1.20 V. The rows that depend on the switch's on-resistance are those of the CI run in the README.
+In a standalone ngspice run of the schematic cell at typical (2026-12-22, 100 fF boost capacitor, 200 fF load, 2.2 MHz sine through 100 ohm), the gate overdrive of the main switch in the middle of the on phase fell from 1.09 V to 1.05 V. When CK rises, XMG empties FG into the bottom plate while XMB still holds BT at VDD, so the boost capacitor starts its boost at 1.14 V instead of 1.20 V. The following table sets the rows that depend on the sampling switches beside those of the CI run of commit 0536680, before the mend (transistors, kos_int1 extracted). Every row stays within its limit, and only the cancellation error grew, by 0.007% at fast.
+
+| Row | 0536680, typical / slow / fast | 8bb0c41, typical / slow / fast |
+|---|---|---|
+| top.track_err_pct (2% FS) | 0.133 / 0.188 / 0.159 | 0.106 / 0.115 / 0.115 |
+| top.early_err_pct (2% FS) | 0.357 / 0.676 / 0.210 | 0.228 / 0.106 / 0.273 |
+| transfer.cancel_err_pct (0.5%) | -0.036 / -0.012 / +0.045 | -0.027 / +0.028 / +0.052 |
+| settle.settle_ns at slow (12 ns) | 10.45 | 10.45 |
+| powerdown.idd_ua at fast (5 uA) | 2.67 | 2.71 |

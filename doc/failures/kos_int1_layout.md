@@ -2,7 +2,7 @@
 
 ## 1. Layout
 
-The stage-1 integrator is drawn by layout/kos_int1.tcl from the kit's device generators (`make layout`, then `make layout-png` for doc/kos_int1_layout.png). It measures 125.5 um by 187.6 um (23,541 um2). Every device has the finger count of ip/, so the OTA rows hold two-finger units, and a device with an odd count (the sinks, the PMOS cascodes and sources) adds one single-finger unit of each device at the row's centre. The NMOS cascodes, with three two-finger units each, are drawn as two units and two single fingers, so that their row stays a palindrome. The first drawing of this integrator (first-cut OTA, 122.6 um by 170.0 um) settled in 14.44 ns at slow against the specification's 12 ns, mostly from wiring capacitance on the virtual grounds and outputs.
+The stage-1 integrator is drawn by layout/kos_int1.tcl from the kit's device generators (`make layout`, then `make layout-png` for doc/kos_int1_layout.png). It measures 125.5 um by 189.7 um (23,805 um2). Every device has the finger count of ip/, so the OTA rows hold two-finger units, and a device with an odd count (the sinks, the PMOS cascodes and sources) adds one single-finger unit of each device at the row's centre. The NMOS cascodes, with three two-finger units each, are drawn as two units and two single fingers, so that their row stays a palindrome. The first drawing of this integrator (first-cut OTA, 122.6 um by 170.0 um) settled in 14.44 ns at slow against the specification's 12 ns, mostly from wiring capacitance on the virtual grounds and outputs.
 
 The following table gives the sign-off of the drawn cell against the netlists in ip/, from `signoff run signoff/kos_int1.toml`.
 
