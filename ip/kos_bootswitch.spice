@@ -17,8 +17,8 @@ XMC    GOFF  CKB   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 XMD    GATE  VDD   GOFF  GOFF  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ keeps the boosted gate off XMC; p-well on GOFF, so its drain junction takes GATE - GOFF
 
 * gate of XMF: VDD while CK is low, the bottom plate while CK is high
-XMG    FG    CK    BB    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMH    FG    CK    VDD   VDD   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMG    FG    CK    BB    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 1 um as XMA, FG holds only XMF's gate and two drains, a few fF
+XMH    FG    CK    VDD   VDD   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 1 um as XMG
 
 * boost while CK is high
 XME    BB    GATE  IN    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -122,12 +122,9 @@ def parse(lines):
 
 def bootswitch_instances(schematic):
     """Instance names of kos_bootswitch in a cell's own schematic file."""
-    names = []
-    for line in logical_lines(schematic):
-        fields = line.split()
-        if fields[0][0] in "xX" and [f for f in fields if "=" not in f][-1].lower() == CELL:
-            names.append(fields[0].lower())
-    return names
+    subcircuits, top = parse(logical_lines(schematic))
+    bodies = [top] + [body for _, body in subcircuits.values()]
+    return [name for body in bodies for name, _, cell in body if cell == CELL]
 
 
 def flatten(subcircuits, top, schematics=SCHEMATICS):
@@ -165,7 +162,7 @@ def flatten(subcircuits, top, schematics=SCHEMATICS):
                 if holder is not None:
                     devices.append(Device(flat, MOS[cell], terminals, holder))
                 continue
-            if cell in KIT_LEAVES or cell.startswith("sg13g2_") and cell not in subcircuits:
+            if cell in KIT_LEAVES or (cell.startswith("sg13g2_") and cell not in subcircuits):
                 continue
             if cell not in subcircuits:
                 raise StressError(f"{flat}: subcircuit {cell} is not defined")

@@ -70,6 +70,7 @@ save v(clk) v(pd) v(inp) v(inn) v(valid) v(d1) v(d2_0) v(d2_1) v(d2_2)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vgp) v(xdut.xint2.vgn) i(vsup)
 tran 1.7755n 8.0u
+rusage all
 let vdd = @vsup[dc]
 let half = vdd/2
 
