@@ -125,7 +125,7 @@ CPU time is one ngspice thread a run. The following table gives the time of ever
 | total of the sign-off runs | | | 131.0 |
 | OpenROAD flow of kos_digital, in the build | 1 | 67 s | 1.1 |
 
-The top bench is the only one over its target (20 CPU-minutes a corner), and it sets the wall time of CI. Its time goes into PSP evaluation of 752 MOS at every accepted time point, about 170 a clock cycle when last counted on the circuit before the present kos_bootswitch (`doc/failures/simulation_cost.md`). The sum stays under the 200 CPU-minutes that a machine with 2 cores allows within CI's 120 minutes.
+The top bench is the only one over its target (20 CPU-minutes a corner), and it sets the wall time of CI. Its time goes into PSP evaluation of 752 MOS at every accepted time point, 185 to 188 a clock cycle (52057 to 52963 over the 8 us record) in the CI run of commit 8d99bb7, whose top runs took 23.2 to 26.5 CPU-minutes (`doc/failures/simulation_cost.md` keeps the variants tried). The sum stays under the 200 CPU-minutes that a machine with 2 cores allows within CI's 120 minutes.
 
 ## 6. Files
 

@@ -51,3 +51,4 @@ These runs added the stress bench (row `bootswitch_stress`) and the mended kos_b
 - 6930a7e (`.ci/run` in a clean clone with an empty HOME, 1637 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and SIGNOFF FAIL for the modulator, because its new planted fault gave no value. The fault patched only ip/kos_bootswitch.spice, so the unchanged extraction of kos_int1 no longer matched its schematic. Every row was met. The fault now patches the layout script too and rebuilds the layout. This commit was amended into d756710 and is not in the history.
 - d756710 (`.ci/run` in a clean clone with an empty HOME, 1988 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and for the modulator, with all four faults caught.
 - 8bb0c41 (`.ci/run` in a clean clone with an empty HOME, 1922 s of wall time on 8 cores): SIGNOFF PASS for kos_int1 and for the modulator. It changed only the Python of the top and stress benches and the Tcl of the layout, which writes the same GDS, and every figure equals that of d756710. Its figures are the results tables of the README and the datasheet.
+- 8d99bb7 (`.ci/run` in a clean clone with an empty HOME, 1997 s of wall time on 8 cores, 125.3 CPU-minutes in the modulator's sign-off runs): SIGNOFF PASS for kos_int1 and for the modulator, with the same figures. It added size reasons in kos_bootswitch, a parser change in the stress bench and `rusage all` in the top deck, which counted 52057, 52196 and 52963 accepted time points over 8 us at typical, slow and fast.
